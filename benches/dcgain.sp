@@ -1,0 +1,35 @@
+lumba dc gain, open loop with a dc servo
+.include spice/lumba_amp.spice
+.param vcm=0.975
+
+* supply and controls in the ready state
+VDD VDDA 0 {vdd}
+VPD PD_S 0 0
+RPD PD_S PD 1k
+VBE BE_S 0 {vdd}
+RBE BE_S BIAS_EN 1k
+VREL REL_S 0 {vdd}
+RREL REL_S RELEASE 1k
+VPRE PRE_S 0 0
+RPRE PRE_S PRECHARGE 1k
+
+* input from 1 kohm, servo closes the loop at dc only
+VIN IN_S 0 {vcm} ac 1
+RIN IN_S INP 1k
+XDUT VDDA 0 INP INN OUT PD BIAS_EN RELEASE PRECHARGE lumba_amp
+RSERVO OUT INN 1g
+CSERVO INN 0 1
+
+* adc sampling load
+RL OUT OL 200
+CL OL 0 2p
+
+.control
+set num_threads=1
+save v(out) v(inp)
+ac dec 10 1 100
+meas ac gain find vdb(out) at=10
+let gain_db = gain
+print gain_db
+.endc
+.end

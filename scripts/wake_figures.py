@@ -1,0 +1,54 @@
+"""Wake-up figures from the wake bench's record."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import crossing_time, read_table, settle_time  # noqa: E402
+
+BAND = 1e-3
+
+
+def wake_figures(table):
+    """Settling and READY of the cold wake after reset and the warm wake after sleep."""
+    t = table["time"]
+    out = table["v(out)"]
+    pd = table["v(pd)"]
+    ready = table["v(ready)"]
+    half = 0.5 * np.max(pd)
+
+    cold_start = crossing_time(t, pd, half, t[0], rising=False)
+    sleep_start = crossing_time(t, pd, half, cold_start, rising=True)
+    warm_start = crossing_time(t, pd, half, sleep_start, rising=False)
+
+    # the cold wake ends at sleep entry, so it is judged on its own window
+    awake = t <= sleep_start
+    cold_settle = settle_time(t[awake], out[awake], cold_start, BAND)
+    cold_ready = crossing_time(t, ready, half, cold_start) - cold_start
+    if cold_start + cold_ready > sleep_start:
+        raise ValueError("READY did not rise in the cold wake")
+
+    settle = settle_time(t, out, warm_start, BAND)
+    ready_time = crossing_time(t, ready, half, warm_start) - warm_start
+
+    return {
+        "settle_us": settle * 1e6,
+        "ready_us": ready_time * 1e6,
+        "ready_margin_us": (ready_time - settle) * 1e6,
+        "cold_settle_us": cold_settle * 1e6,
+        "cold_ready_us": cold_ready * 1e6,
+        "cold_margin_us": (cold_ready - cold_settle) * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    figures = wake_figures(read_table(os.path.join(folder, "wake.txt")))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

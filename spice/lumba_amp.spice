@@ -1,0 +1,15 @@
+* lumba_amp
+
+.subckt lumba_amp VDDA VSSA INP INN OUT PD BIAS_EN_IN RELEASE_IN PRECHARGE_IN
+XIREF VDDA VSSA VBP BIAS_EN BIAS_EN_B lumba_iref
+XBIAS VDDA VSSA VBP VBN_M BIAS_EN BIAS_EN_B lumba_bias
+XHOLD VDDA VSSA PD BIAS_EN_IN RELEASE_IN PRECHARGE_IN VBN_M VBN_S BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B lumba_hold
+XOTA VDDA VSSA INP INN OUT VBN_S AMP_EN AMP_EN_B lumba_ota
+
+* wire load estimates
+CwVBP VBP VSSA 20f
+CwVBNM VBN_M VSSA 20f
+CwVBNS VBN_S VSSA 30f
+CwAMP AMP_EN VSSA 20f
+CwAMPB AMP_EN_B VSSA 20f
+.ends lumba_amp

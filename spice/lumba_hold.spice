@@ -1,0 +1,62 @@
+* lumba_hold
+
+* gates
+.subckt lumba_hold_inv A Y VDDA VSSA
+* minimum logic device
+XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* twice the nfet width for equal edges
+XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends lumba_hold_inv
+
+.subckt lumba_hold_slow A Y VDDA VSSA
+* long channel for a few ns of delay with no capacitor
+XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, matched delay to the nfet
+XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends lumba_hold_slow
+
+.subckt lumba_hold_nor A B Y VDDA VSSA
+* minimum logic device
+XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum logic device
+XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* series pair, four times the nfet width
+XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* series pair, four times the nfet width
+XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends lumba_hold_nor
+
+.subckt lumba_hold VDDA VSSA PD BIAS_EN_IN RELEASE_IN PRECHARGE_IN VBN_M VBN_S BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B
+
+* release inverted
+XIREL RELEASE_IN RELEASE_B VDDA VSSA lumba_hold_inv
+
+* amplifier enable, cleared by PD directly
+XAMP RELEASE_B PD AMP_ON VDDA VSSA lumba_hold_nor
+XAMPB AMP_ON AMP_EN_B VDDA VSSA lumba_hold_inv
+XAMPD AMP_EN_B AMP_EN VDDA VSSA lumba_hold_inv
+
+* hold switch gate, opened a few ns after the amplifier turns off
+XPD1 PD PD_D1 VDDA VSSA lumba_hold_slow
+XPD2 PD_D1 PD_D VDDA VSSA lumba_hold_slow
+XHREQ RELEASE_IN PRECHARGE_IN HOLD_REQ_B VDDA VSSA lumba_hold_nor
+XHOLD HOLD_REQ_B PD_D HOLD_ON VDDA VSSA lumba_hold_nor
+
+* bias enable, held until the hold switch is open
+XHD1 HOLD_ON HOLD_D1 VDDA VSSA lumba_hold_slow
+XHD2 HOLD_D1 HOLD_D VDDA VSSA lumba_hold_slow
+XBIAS BIAS_EN_IN HOLD_D BIAS_EN_B VDDA VSSA lumba_hold_nor
+XBIASD BIAS_EN_B BIAS_EN VDDA VSSA lumba_hold_inv
+
+* hold switch
+* switch, long channel keeps the charge injection and leakage on VBN_S small
+XSW VBN_M HOLD_ON VBN_S VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates
+CwHOLD HOLD_ON VSSA 5f
+CwAMP AMP_EN VSSA 10f
+CwAMPB AMP_EN_B VSSA 10f
+CwBIAS BIAS_EN VSSA 10f
+CwBIASB BIAS_EN_B VSSA 10f
+
+.ends lumba_hold

@@ -1,0 +1,50 @@
+* lumba_ota
+
+.subckt lumba_ota VDDA VSSA INP INN OUT VBN_S AMP_EN AMP_EN_B
+
+* input pair
+* ic 1.5, moderate inversion sets gm1 = 118 uS at 5 uA, L = 1 for gain, 26 um2 for offset
+XM1 X INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=52 L=2 nf=4 ad=7.5 as=9.4 pd=61 ps=76
+* ic 1.5, matched to M1
+XM2 MIR INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=52 L=2 nf=4 ad=7.5 as=9.4 pd=61 ps=76
+
+* load mirror
+* ic 12, upper moderate inversion keeps gm3 and the mirror pole area small, 40 um2 for offset
+XM3 MIR MIR SRC3 SRC3 sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=22 ps=44
+* ic 12, matched to M3
+XM4 X MIR SRC4 SRC4 sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=22 ps=44
+* switch, 4 mV drop at 5 uA, identical pair so the drops match
+XMH3 SRC3 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* switch, matched to MH3
+XMH4 SRC4 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* tail
+* ic 7, four units of the master M8 for 10 uA
+XM5 TAIL VBN_S FOOT5 VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.3 as=2.9 pd=20 ps=25
+* switch, four units of the master footer, same drop as M8's
+XMF5 FOOT5 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* second stage
+* ic 14, gm6 = 450 uS at 40 uA puts p2 near 2.2 GBW with the 2 pF load
+XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.4 as=11.7 pd=85 ps=95
+* switch, 4 mV drop at 40 uA, and cuts the lvt leakage into the reset load in sleep
+XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.6 as=5.8 pd=41 ps=52
+* ic 7, sixteen units of the master M8 for 40 uA
+XM7 OUT VBN_S FOOT7 VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.4 pd=76 ps=86
+* switch, sixteen units of the master footer
+XMF7 FOOT7 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.3 as=4.6 pd=19 ps=37
+
+* compensation
+* 6.9 kohm, (1 + CL/Cc)/gm6 puts the zero on p2
+XRZ X ZC VSSA sky130_fd_pr__res_high_po W=0.69 L=23 mult=1
+* 1 pF, GBW = gm1/Cc = 18 MHz at tt
+XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 mult=1
+
+* wire load estimates
+CwX X VSSA 5f
+CwMIR MIR VSSA 5f
+CwTAIL TAIL VSSA 5f
+CwOUT OUT VSSA 20f
+CwVBN VBN_S VSSA 20f
+
+.ends lumba_ota
