@@ -27,6 +27,7 @@ XSINKB 0 VBNB 0 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd
 CLINEB VBNB 0 50f
 
 .save i(VIREFA) i(VIREFB) v(ENA)
+.options method=gear
 .tran 1n 110u 0 10n
 
 .control
@@ -35,31 +36,46 @@ run
 
 let iref_a = i(VIREFA)
 let iref_b = i(VIREFB)
-let points = length(iref_a)
-let ifinal_a = iref_a[points - 1]
-let ifinal_b = iref_b[points - 1]
-let en_high = v(ENA)[points - 1]
-let en_half = en_high / 2
+let points = length(time)
+let index = vector(points)
+let last = points - 1
+
+* final values, averaged over the last 5 us
+let tail = time gt (time[last] - 5e-6)
+let ifinal_a = mean(iref_a * tail) / mean(tail)
+let ifinal_b = mean(iref_b * tail) / mean(tail)
+
+* release, first point of BIAS_EN above half of its final level
+let en_half = v(ENA)[last] / 2
+let below = v(ENA) lt en_half
+let after = index * (1 - below) + points * below
+let k_release = vecmin(after)
+
+* settling, last point outside the 1% band
 let band = abs(iref_a - ifinal_a) / abs(ifinal_a)
+let outside = band gt 0.01
+let k_band = vecmax(index * outside)
 
-* sentinels: a measure that fails leaves them in place
-let t_release = -1
-let t_band = -1
-meas tran t_release when v(ENA)=$&en_half rise=1
-meas tran t_band when band=0.01 cross=last
-
-if ifinal_a < 1u
-  echo "Error: copy A reference current $&ifinal_a A, the reference did not start"
+if ifinal_a lt 1e-6
+  echo "Error: copy A settles at $&ifinal_a A, the reference did not start"
   quit 1
 end
-if t_release < 0
+if k_release lt 1 or k_release gt last
   echo "Error: no BIAS_EN release found"
   quit 1
 end
-if t_band < t_release
-  echo "Error: reference current never left its final band after the release"
+if k_band lt k_release or k_band ge last
+  echo "Error: reference current did not leave or did not reach its final band after the release"
   quit 1
 end
+
+* linear interpolation at both crossings
+let v0 = v(ENA)[k_release - 1]
+let v1 = v(ENA)[k_release]
+let t_release = time[k_release - 1] + (en_half - v0) / (v1 - v0) * (time[k_release] - time[k_release - 1])
+let b0 = band[k_band]
+let b1 = band[k_band + 1]
+let t_band = time[k_band] + (b0 - 0.01) / (b0 - b1) * (time[k_band + 1] - time[k_band])
 
 let settle = (t_band - t_release) * 1e6
 let ratio = ifinal_b / ifinal_a

@@ -9,6 +9,21 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import crossing_time, read_table, settle_time  # noqa: E402
 
 BAND = 1e-3
+HOLD = 0.3e-6
+
+
+def settled(t, v, start):
+    """Settling time from start.
+
+    An output that has not stayed HOLD seconds in the band by the end of its
+    window is reported as settling at the window's end, a bound that fails the
+    rows rather than a figure that could pass them.
+    """
+    settle = settle_time(t, v, start, BAND)
+    if start + settle > t[-1] - HOLD:
+        print(f"note: output not settled {HOLD * 1e6:g} us before {t[-1] * 1e6:.3f} us", file=sys.stderr)
+        return t[-1] - start
+    return settle
 
 
 def wake_figures(table):
@@ -25,12 +40,12 @@ def wake_figures(table):
 
     # the cold wake ends at sleep entry, so it is judged on its own window
     awake = t <= sleep_start
-    cold_settle = settle_time(t[awake], out[awake], cold_start, BAND)
+    cold_settle = settled(t[awake], out[awake], cold_start)
     cold_ready = crossing_time(t, ready, half, cold_start) - cold_start
     if cold_start + cold_ready > sleep_start:
         raise ValueError("READY did not rise in the cold wake")
 
-    settle = settle_time(t, out, warm_start, BAND)
+    settle = settled(t, out, warm_start)
     ready_time = crossing_time(t, ready, half, warm_start) - warm_start
 
     return {

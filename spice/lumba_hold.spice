@@ -2,10 +2,10 @@
 
 * gates
 .subckt lumba_hold_inv A Y VDDA VSSA
-* minimum logic device
-XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * twice the nfet width for equal edges
-XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends lumba_hold_inv
 
 .subckt lumba_hold_slow A Y VDDA VSSA
@@ -15,15 +15,22 @@ XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42
 XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends lumba_hold_slow
 
+.subckt lumba_hold_driver A Y VDDA VSSA
+* ten times the logic device, drives 0.5 pF of header gates in 5 ns
+XN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.6 ps=9.2
+* twice the nfet width for equal edges
+XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17
+.ends lumba_hold_driver
+
 .subckt lumba_hold_nor A B Y VDDA VSSA
-* minimum logic device
-XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum logic device
-XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * series pair, four times the nfet width
-XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * series pair, four times the nfet width
-XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends lumba_hold_nor
 
 .subckt lumba_hold VDDA VSSA PD BIAS_EN_IN RELEASE_IN PRECHARGE_IN VBN_M VBN_S BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B
@@ -33,8 +40,8 @@ XIREL RELEASE_IN RELEASE_B VDDA VSSA lumba_hold_inv
 
 * amplifier enable, cleared by PD directly
 XAMP RELEASE_B PD AMP_ON VDDA VSSA lumba_hold_nor
-XAMPB AMP_ON AMP_EN_B VDDA VSSA lumba_hold_inv
-XAMPD AMP_EN_B AMP_EN VDDA VSSA lumba_hold_inv
+XAMPB AMP_ON AMP_EN_B VDDA VSSA lumba_hold_driver
+XAMPD AMP_EN_B AMP_EN VDDA VSSA lumba_hold_driver
 
 * hold switch gate, opened a few ns after the amplifier turns off
 XPD1 PD PD_D1 VDDA VSSA lumba_hold_slow

@@ -13,10 +13,10 @@ XM2 MIR INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=52 L=2 nf=4 ad=7.5 as=9.4 pd
 XM3 MIR MIR SRC3 SRC3 sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=22 ps=44
 * ic 12, matched to M3
 XM4 X MIR SRC4 SRC4 sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=22 ps=44
-* switch, 4 mV drop at 5 uA, identical pair so the drops match
-XMH3 SRC3 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-* switch, matched to MH3
-XMH4 SRC4 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* switch, 5 mV drop at 5 uA, L = 0.5 because the minimum length leaks 10 nA/um at ff_hot
+XMH3 SRC3 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.7 as=3.5 pd=14 ps=27
+* switch, matched to MH3 so the drops match
+XMH4 SRC4 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.7 as=3.5 pd=14 ps=27
 
 * tail
 * ic 7, four units of the master M8 for 10 uA
@@ -27,8 +27,8 @@ XMF5 FOOT5 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.
 * second stage
 * ic 14, gm6 = 450 uS at 40 uA puts p2 near 2.2 GBW with the 2 pF load
 XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.4 as=11.7 pd=85 ps=95
-* switch, 4 mV drop at 40 uA, and cuts the lvt leakage into the reset load in sleep
-XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.6 as=5.8 pd=41 ps=52
+* switch, 5 mV drop at 40 uA, long channel so it cuts the leakage into the reset load in sleep
+XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=14 as=16 pd=110 ps=125
 * ic 7, sixteen units of the master M8 for 40 uA
 XM7 OUT VBN_S FOOT7 VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.4 pd=76 ps=86
 * switch, sixteen units of the master footer

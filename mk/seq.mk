@@ -1,0 +1,39 @@
+SEQ_DIR      := build/seq
+SEQ_RTL      := rtl/lumba_seq.sv rtl/lumba_seq_cosim.sv
+SEQ_SO       := $(SEQ_DIR)/lumba_seq_cosim.so
+SEQ_SMOKE    := tests/cases/seq_cosim_smoke.sp
+SEQ_JOBS     ?= 2
+
+.PHONY: seq seq-lint seq-tb seq-smoke
+
+seq: $(SEQ_SO)
+
+seq-lint:
+	verilator --lint-only -Wall --top-module lumba_seq_cosim $(SEQ_RTL)
+	mkdir -p $(SEQ_DIR)
+	yosys -q -l $(SEQ_DIR)/yosys.log -p "read_slang rtl/lumba_seq.sv; synth -top lumba_seq"
+
+seq-tb:
+	mkdir -p $(SEQ_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/lumba_seq_tb.vvp rtl/lumba_seq.sv tests/cases/lumba_seq_tb.sv
+	vvp -n $(SEQ_DIR)/lumba_seq_tb.vvp | tee $(SEQ_DIR)/tb.log
+	@grep -q '^failures = 0$$' $(SEQ_DIR)/tb.log
+
+# vlnggen builds in its working directory and names the library after the
+# first .v argument, so it runs in a scratch folder on a .v link to the wrapper
+$(SEQ_SO): $(SEQ_RTL) mk/seq.mk
+	rm -rf $(SEQ_DIR)/vlnggen $@
+	mkdir -p $(SEQ_DIR)/vlnggen
+	ln -s $(abspath rtl/lumba_seq_cosim.sv) $(SEQ_DIR)/vlnggen/lumba_seq_cosim.v
+	cd $(SEQ_DIR)/vlnggen && ngspice vlnggen -- -Wall -j $(SEQ_JOBS) \
+	  --top-module lumba_seq_cosim lumba_seq_cosim.v $(abspath rtl/lumba_seq.sv) \
+	  > ../vlnggen.log 2>&1 || { tail -n 30 ../vlnggen.log; exit 1; }
+	@test -f $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so || { tail -n 30 $(SEQ_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so $@
+
+# the deck quits with a non-zero status on a failed check, and a missing
+# verdict line counts as a failure too
+seq-smoke: $(SEQ_SO)
+	ngspice -b $(SEQ_SMOKE) > $(SEQ_DIR)/smoke.log 2>&1 || { cat $(SEQ_DIR)/smoke.log; exit 1; }
+	@grep -E '^(seq_|smoke)' $(SEQ_DIR)/smoke.log
+	@grep -q '^smoke = pass' $(SEQ_DIR)/smoke.log || { echo "seq-smoke: no pass verdict"; exit 1; }

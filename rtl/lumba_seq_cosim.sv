@@ -1,0 +1,17 @@
+// vlnggen orders ports its own way, so d_cosim sees one input and one output vector
+module lumba_seq_cosim (
+  input  logic [2:0] in,
+  output logic [3:0] out
+);
+
+  lumba_seq seq (
+    .clk          (in[0]),
+    .rst_n        (in[1]),
+    .pd           (in[2]),
+    .bias_en      (out[0]),
+    .release_hold (out[1]),
+    .precharge    (out[2]),
+    .ready        (out[3])
+  );
+
+endmodule

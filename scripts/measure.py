@@ -1,0 +1,178 @@
+"""Waveform measurements shared by the bench post scripts."""
+
+import math
+
+import numpy as np
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A name written twice in adjacent columns is a complex vector (real part,
+    then imaginary part), as wrdata writes AC results.
+    """
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header, rows = lines[0], lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: no data under the header")
+
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}:{number}: {len(row)} cells under {len(header)} names")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: non-numeric cell ({error})") from None
+    if np.any(np.isnan(data)):
+        raise ValueError(f"{path}: NaN cell")
+
+    # pair real and imaginary columns
+    table = {}
+    column = 0
+    while column < len(header):
+        name = header[column]
+        if name in table:
+            raise ValueError(f"{path}: name {name} repeated")
+        if column + 1 < len(header) and header[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def _series(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError("x and y must be one-dimensional and of equal length")
+    if len(x) < 2:
+        raise ValueError("at least two samples are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("NaN or infinite sample")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must increase strictly")
+    return x, y
+
+
+def _window(t, v, start):
+    """Samples from start on, with the interpolated value at start first."""
+    if not t[0] <= start <= t[-1]:
+        raise ValueError(f"start {start:g} lies outside the record [{t[0]:g}, {t[-1]:g}]")
+    after = t > start
+    return (np.concatenate(([start], t[after])),
+            np.concatenate(([np.interp(start, t, v)], v[after])))
+
+
+def settle_time(t, v, start, band, final=None):
+    """Time from start until v last leaves final +/- band; final defaults to the last sample."""
+    t, v = _series(t, v)
+    v = v.astype(float)
+    if not band > 0:
+        raise ValueError("band must be positive")
+    if final is None:
+        final = v[-1]
+    if not math.isfinite(final):
+        raise ValueError("final value is not finite")
+    times, values = _window(t, v, start)
+
+    error = np.abs(values - final)
+    if error[-1] > band:
+        raise ValueError("the signal is still outside the band at the end of the record")
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+
+    # the segment after the last outside sample enters the band once
+    last = outside[-1]
+    edge = final + band * np.sign(values[last] - final)
+    share = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def crossing_time(t, v, level, start=None, rising=True):
+    """First instant from start on where v crosses level in the given direction."""
+    t, v = _series(t, v)
+    v = v.astype(float)
+    times, values = _window(t, v, t[0] if start is None else start)
+
+    if rising:
+        hits = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        hits = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    if len(hits) == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"no {direction} crossing of {level:g}")
+    first = hits[0]
+    share = (level - values[first]) / (values[first + 1] - values[first])
+    return float(times[first] + share * (times[first + 1] - times[first]))
+
+
+def average(t, v, t0, t1):
+    """Time average of v over [t0, t1] by the trapezoid rule."""
+    t, v = _series(t, v)
+    v = v.astype(float)
+    if not t1 > t0:
+        raise ValueError("the window must end after it starts")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0:g}, {t1:g}] lies outside the record [{t[0]:g}, {t[-1]:g}]")
+
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (t1 - t0))
+
+
+def loop_margins(f, response, phase_deg=None):
+    """Unity-gain frequency and phase margin of a loop gain.
+
+    response is the complex loop gain, or its magnitude in dB when phase_deg is
+    given. The loop gain must carry no inversion, so that its phase is near 0 at
+    low frequency and the margin is 180 + phase at the crossover.
+    """
+    f, response = _series(f, response)
+    if np.any(f <= 0):
+        raise ValueError("frequencies must be positive")
+    if phase_deg is None:
+        if not np.iscomplexobj(response):
+            raise ValueError("a real response needs its phase")
+        magnitude_db = 20 * np.log10(np.abs(response))
+        phase = np.degrees(np.unwrap(np.angle(response)))
+    else:
+        magnitude_db = np.asarray(response, dtype=float)
+        _, phase = _series(f, phase_deg)
+        phase = np.degrees(np.unwrap(np.radians(np.asarray(phase, dtype=float))))
+
+    # low-frequency phase into (-180, 180]
+    phase = phase - 360 * np.ceil((phase[0] - 180) / 360)
+    if abs(phase[0]) > 120:
+        raise ValueError(f"low-frequency phase {phase[0]:.0f} deg: the loop gain looks inverted")
+
+    log_f = np.log10(f)
+    falls = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
+    if len(falls) == 0:
+        raise ValueError("the loop gain does not cross 0 dB downwards")
+    first = falls[0]
+    share = magnitude_db[first] / (magnitude_db[first] - magnitude_db[first + 1])
+    log_ugb = log_f[first] + share * (log_f[first + 1] - log_f[first])
+    phase_at_ugb = phase[first] + share * (phase[first + 1] - phase[first])
+    return float(10 ** log_ugb), float(180 + phase_at_ugb)
+
+
+def worst(values, sense):
+    """The largest (sense "max") or smallest (sense "min") of values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("NaN or infinite value")
+    if sense == "max":
+        return float(values.max())
+    if sense == "min":
+        return float(values.min())
+    raise ValueError(f"sense must be max or min, not {sense!r}")
