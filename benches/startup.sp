@@ -27,6 +27,9 @@ XSINKB 0 VBNB 0 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd
 CLINEB VBNB 0 50f
 
 .save i(VIREFA) i(VIREFB) v(ENA)
+
+* the trapezoidal rule rings point to point on the supply current for tens of microseconds after
+* the release, about 1% at ff_hot, so gear integration is used
 .options method=gear
 .tran 1n 110u 0 10n
 

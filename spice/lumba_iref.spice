@@ -1,18 +1,17 @@
-* lumba_iref: beta-multiplier current reference, two branches of 2.5 uA
-
 .subckt lumba_iref VDDA VSSA VBP BIAS_EN BIAS_EN_B
 
 * pmos mirror
-* ic 9, moderate inversion, long channel for mirror accuracy
+* ic 9, moderate inversion, pfet_01v8 for low sleep leakage and equal drain voltages
 XM3 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ic 9, same device as XM3
+* ic 9, matches XM3
 XM4 VN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nmos pair 1:4
-* ic 1.9, same device type as the input pair so gm tracks 1/R
+* ic 3.8, nfet_01v8_lvt like the input pair so that gm follows 1/R
 XM1 VN VN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ic 0.48, four units of XM1
+* ic 1, four units of XM1
 XM2 VBP VN VS VSSA sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 22 kohm, length trimmed for 2.5 uA at tt
 XR1 VS VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
 
 * start-up
@@ -20,11 +19,11 @@ XR1 VS VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
 XMS1 VBP ST SX VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * switch, start-up enable
 XMS2 SX BIAS_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ic 1.9, copy of XM1 that clears ST once the reference runs
+* ic 3.8, a fifth of XM1, clears ST once the reference runs and then sits at zero drain voltage
 XMS3 ST VN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch, sets ST in sleep; its leakage also sets ST if the reference stops while enabled
+* switch, sets ST in sleep
 XMS4 ST BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* couples ST up with a rising supply
+* 18 fF, lifts ST with a rising supply so that a power-up also starts the reference
 XCS1 ST VDDA sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * power-down
