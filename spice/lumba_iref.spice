@@ -19,7 +19,7 @@ XR1 VS VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
 XMS1 VBP ST SX VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * switch, start-up enable
 XMS2 SX BIAS_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ic 3.8, a fifth of XM1, clears ST once the reference runs and then sits at zero drain voltage
+* switch, a fifth of XM1 that clears ST once the reference runs, then rests in triode at zero drain voltage
 XMS3 ST VN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch, sets ST in sleep
 XMS4 ST BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

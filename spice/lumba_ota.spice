@@ -3,7 +3,7 @@
 .subckt lumba_ota VDDA VSSA INP INN OUT VBN_S AMP_EN AMP_EN_B
 
 * input pair
-* ic 1.5, moderate inversion sets gm1 = 118 uS at 5 uA, L = 1 for gain, 26 um2 for offset
+* ic 1.5, moderate inversion sets gm1 = 115 uS at 5 uA, L = 2 for first-stage gain, 104 um2 for offset
 XM1 X INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=52 L=2 nf=4 ad=7.5 as=9.4 pd=61 ps=76
 * ic 1.5, matched to M1
 XM2 MIR INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=52 L=2 nf=4 ad=7.5 as=9.4 pd=61 ps=76
@@ -25,7 +25,7 @@ XM5 TAIL VBN_S FOOT5 VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.3 as=2.
 XMF5 FOOT5 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * second stage
-* ic 14, gm6 = 450 uS at 40 uA puts p2 near 2.2 GBW with the 2 pF load
+* ic 14, gm6 = 490 uS at 40 uA puts p2 near 2 GBW with the 2 pF load, L = 1 for second-stage gain
 XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.4 as=11.7 pd=85 ps=95
 * switch, 5 mV drop at 40 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=14 as=16 pd=110 ps=125
@@ -35,7 +35,7 @@ XM7 OUT VBN_S FOOT7 VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.
 XMF7 FOOT7 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.3 as=4.6 pd=19 ps=37
 
 * compensation
-* 6.9 kohm, (1 + CL/Cc)/gm6 puts the zero on p2
+* 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2 and ff_hot keeps 58 deg
 XRZ X ZC VSSA sky130_fd_pr__res_high_po W=0.69 L=23 mult=1
 * 1 pF, GBW = gm1/Cc = 18 MHz at tt
 XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 mult=1
