@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each note records a failure met while designing, with its cause and the fix
+that the design now carries. Figures are from the schematic netlists, from
+``signoff sim signoff/lumba.toml BENCH --corner CORNER`` unless another run is
+named.
+
+OTA
+---
+
+**DC gain of 62 dB in the first cut.** With the input pair at L = 1 um and M6 at
+L = 0.5 um the loop bench read 61 to 62 dB at tt. M6 alone had a gds of 20 uS
+against gm6 = 490 uS. The pair went to W=52 L=2 and M6 to W=72 L=1, both at the
+same inversion level, which gave 70 dB at tt and 66.5 dB at ss_cold and
+vcm 1.2 V.
+
+**Phase margin of 50 deg at ff_hot.** Rz = (1 + CL/Cc)/gm6, about 6.9 kohm,
+cancels p2 only at tt. At ff_hot the poly resistor is low and the margin was
+50 deg. Rz went to 11.4 kohm (res_high_po W=0.69 L=23), which places the zero
+below p2 and gives 58 deg at ff_hot and vcm 1.2 V while ss_cold stays near
+79 deg.
+
+**Longer input pair rejected.** A pair of W=78 L=3 raised the worst gain to
+68.7 dB, but the larger drain capacitance at X and at the mirror node cut the
+phase margin to 45 deg at ff_hot. The pair was returned to L = 2, so the gain
+margin at ss_cold and vcm 1.2 V stays at 0.5 dB. Stage two (gds of M6 and M7)
+is the next place to find gain.
+
+**Load mirror area.** The plan asks for 80 um2 per load device for the offset.
+At that area the mirror pole (gm3 over the gate capacitance of M3 and M4) lies
+near 10 MHz by hand calculation, and its pole-zero doublet would cost about
+20 deg at the crossover. M3 and M4 are 40 um2 each (W=20 L=2) at an inversion
+level near 12, and the offset sigma from 30 mismatch samples is 1.48 mV.
+
+**Sleep current of 389 nA at ff_hot.** The first hold block used minimum-length
+logic, which leaked 77 nA, and the M6 header (pfet_01v8 W=32 L=0.15) leaked
+about 290 nA through M6 into the reset load. Every logic device and every
+header went to L = 0.5 um, the headers with three times the width to keep
+their drop near 5 mV, and the header gates got larger drivers. The supply bench
+now reads 0.71 nA at ff_hot.
+
+**Load mirror gate not held at ff_hot.** With the long-channel headers the
+mirror gate is no longer pulled up, but leakage through M2 and the tail brings
+it from about 1.2 V to 0.06 V in 85 us asleep at ff_hot (scratch run of the
+supply bench with each block on its own supply). The wake still settles in
+1.155 us at ff_hot. A keeper for this node is left for the corner work.
+
+Reference and bias
+------------------
+
+**Diode start-up stalled at ss_cold.** A pfet_01v8 diode from VBP to VN, which
+conducts while VBP - VN is large, left the reference at about 7 nA at ss_cold.
+The voltage that separates the off state from the running one depends on VDDA,
+and no threshold fits both 1.62 V and 1.98 V. The start-up now senses current:
+node ST is set in sleep, pulls VBP down while high, and is cleared by XMS3, a
+fifth-size copy of XM1, once the reference runs.
+
+**No start-up on the supply ramp.** Without a coupling capacitor ST followed
+only about 15% of the 100 us supply ramp, the injector never turned on, and
+ramp_ratio read 8e-5 at ss_cold. An 18 fF MIM capacitor from ST to VDDA lifts
+ST with the supply, and the reference now starts near VDDA = 1.0 V.
+
+**Leaky keeper rejected.** A pfet_01v8_lvt keeper on ST, meant to re-arm the
+start-up by leakage, drew 365 nA at ff_hot while running. It was removed.
+Re-arming while enabled, should the reference stop after ST is cleared, is
+therefore not shown. Every wake re-arms ST through sleep, and a power-up
+re-arms it through the capacitor.
+
+**Mirror leakage.** pfet_01v8_lvt mirror devices of W=16 L=2 leaked about 5 nA
+each at ff_hot, and the two branches differed by 6%. The reference mirror and
+the bias slave are pfet_01v8, which leaves 0.42 V of VBP at ss_cold and a sleep
+current of 0.58 nA for the reference and bias together.
+
+**False start-up time.** The trapezoidal rule rang point to point on the
+reference current by about 1.2% for tens of microseconds, and settle_us read
+49 us at tt. The startup bench uses gear integration.
+
+**Slow wake at ss_cold with the first reference.** With the diode start-up the
+wake bench read 3.45 us at ss_cold. The current-sensing start-up brought it to
+1.17 us.
+
+Sizing data
+-----------
+
+**pfet_01v8_lvt fit.** The acm bench fits pfet_01v8_lvt with a 30% misfit over
+0.1 < if < 10, and its ISQ of 5.39 nA is about seven times too low where M3, M4
+and M6 operate. Their sizes were set from gm/ID at the operating point instead,
+and the operating-point table shows the simulated gm/ID within 4% of the ACM
+figure at the target level. The acm bench fits no pfet_01v8, so the reference
+mirror has no ACM prediction in the table.
+
+Benches and logic
+-----------------
+
+**Noise figure not found.** ngspice's meas does not work on a noise analysis.
+The noise bench runs .noise at the single frequency of 100 kHz and reads the
+input-referred spectrum directly.
+
+**Unsettled wake read as a pass.** The settling measure takes the final value
+from the last sample, so an output still moving at the end of its window would
+read as settled there. The wake script reports such a window's full length,
+which fails the row, and says so on its error stream.
+
+**vlnggen.** vlnggen names its library after the first argument that ends in
+.v and exits with status 0 when the build fails. The make rule links the
+wrapper under a .v name and checks that the library exists.
+
+**Icarus unknown test.** In Icarus 13, ``$isunknown`` of a concatenation
+returns 1 even when every bit is known. The sequencer testbench tests a named
+vector.
