@@ -1,6 +1,6 @@
 module lumba_seq #(
-  parameter int N1     = 32,
-  parameter int N2     = 64,
+  parameter int N1     = 16,
+  parameter int N2     = 48,
   parameter int N1C    = 64,
   parameter int N2C    = 160,
   parameter int RETAIN = 6400

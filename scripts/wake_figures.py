@@ -29,9 +29,16 @@ def settled(t, v, start):
 def wake_figures(table):
     """Settling and READY of the cold wake after reset and the warm wake after sleep."""
     t = table["time"]
-    out = table["v(out)"]
-    pd = table["v(pd)"]
-    ready = table["v(ready)"]
+    steps = np.diff(t)
+    if np.any(steps < 0):
+        raise ValueError("time runs backwards in the record")
+
+    # wrdata prints 11 digits, so steps of a femtosecond at a breakpoint repeat a time; keep the last
+    keep = np.append(steps > 0, True)
+    t = t[keep]
+    out = table["v(out)"][keep]
+    pd = table["v(pd)"][keep]
+    ready = table["v(ready)"][keep]
     half = 0.5 * np.max(pd)
 
     cold_start = crossing_time(t, pd, half, t[0], rising=False)

@@ -25,8 +25,8 @@ XM5 TAIL VBN_S FOOT5 VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.3 as=2.
 XMF5 FOOT5 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * second stage
-* ic 14, gm6 = 490 uS at 40 uA puts p2 near 2 GBW with the 2 pF load, L = 1 for second-stage gain
-XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.4 as=11.7 pd=85 ps=95
+* ic 14, gm6 = 540 uS at 40 uA puts p2 above twice the crossover with the 2 pF load, L = 1.5 for second-stage gain
+XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=108 L=1.5 nf=12 ad=15.7 as=17 pd=126 ps=137
 * switch, 5 mV drop at 40 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=14 as=16 pd=110 ps=125
 * ic 7, sixteen units of the master M8 for 40 uA
@@ -35,10 +35,10 @@ XM7 OUT VBN_S FOOT7 VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.
 XMF7 FOOT7 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.3 as=4.6 pd=19 ps=37
 
 * compensation
-* 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2 and ff_hot keeps 58 deg
+* 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2 and ff_hot keeps 61 deg
 XRZ X ZC VSSA sky130_fd_pr__res_high_po W=0.69 L=23 mult=1
-* 1 pF, GBW = gm1/Cc = 18 MHz at tt
-XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 mult=1
+* 1.45 pF, gm1/Cc = 12.6 MHz at tt, lifted to a 16 MHz crossover by the Rz zero
+XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 mult=1
 
 * wire load estimates
 CwX X VSSA 5f

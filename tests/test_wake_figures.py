@@ -58,6 +58,22 @@ class WakeFigures(unittest.TestCase):
         figures = wake_figures(data)
         self.assertAlmostEqual(figures["settle_us"], 5.0, delta=0.002)
 
+    def test_repeated_time_keeps_the_last_sample(self):
+        data = record()
+        index = 230000
+        for name in data:
+            data[name] = np.insert(data[name], index, data[name][index])
+        data["v(out)"][index] = 5.0
+        figures = wake_figures(data)
+        self.assertAlmostEqual(figures["settle_us"], 1.0 + 0.1 * math.log(1200), delta=0.002)
+
+    def test_backwards_time_fails(self):
+        data = record()
+        data["time"] = data["time"].copy()
+        data["time"][1000] = data["time"][998]
+        with self.assertRaises(ValueError):
+            wake_figures(data)
+
     def test_missing_ready_fails(self):
         data = record()
         data["v(ready)"] = np.zeros_like(data["time"])

@@ -3,7 +3,7 @@
 module lumba_seq_tb;
 
   localparam real Period = 31.25;
-  localparam int  N1 = 32, N2 = 64, N1C = 64, N2C = 160, RETAIN = 6400;
+  localparam int  N1 = 16, N2 = 48, N1C = 64, N2C = 160, RETAIN = 6400;
 
   logic clk = 1'b0;
   logic clk_run = 1'b1;

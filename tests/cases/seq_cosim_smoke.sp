@@ -121,13 +121,13 @@ else
   echo seq_warm_bias wrong
 end
 let checks = checks + 1
-if abs(seq_warm_release - 8572.5n) <= tol
+if abs(seq_warm_release - 8072.5n) <= tol
   let passes = passes + 1
 else
   echo seq_warm_release wrong
 end
 let checks = checks + 1
-if abs(seq_warm_ready - 9572.5n) <= tol
+if abs(seq_warm_ready - 9072.5n) <= tol
   let passes = passes + 1
 else
   echo seq_warm_ready wrong
