@@ -21,11 +21,18 @@ cancels p2 only at tt. At ff_hot the poly resistor is low and the margin was
 below p2 and gives 58 deg at ff_hot and vcm 1.2 V while ss_cold stays near
 79 deg.
 
+**Gain margin of 0.5 dB at ss_cold.** With M6 at W=72 L=1 the worst DC gain
+was 66.5 dB (ss_cold, vcm 1.2 V), where M1's gds and M6's gds set the two
+stages. M6 went to W=108 L=1.5 at the same W/L, which raised the worst gain to
+68.3 dB. Its larger gate at X cut the phase margin at ff_hot to 42 deg with the
+1 pF Cc, so Cc went to 1.45 pF (cap_mim_m3_1 27 by 27 um), which restored
+61 deg at ff_hot and left the worst crossover at 13.7 MHz (ss_cold,
+vcm 0.75 V).
+
 **Longer input pair rejected.** A pair of W=78 L=3 raised the worst gain to
 68.7 dB, but the larger drain capacitance at X and at the mirror node cut the
-phase margin to 45 deg at ff_hot. The pair was returned to L = 2, so the gain
-margin at ss_cold and vcm 1.2 V stays at 0.5 dB. Stage two (gds of M6 and M7)
-is the next place to find gain.
+phase margin to 45 deg at ff_hot. The pair was returned to L = 2, and the gain
+was found in the second stage instead.
 
 **Load mirror area.** The plan asks for 80 um2 per load device for the offset.
 At that area the mirror pole (gm3 over the gate capacitance of M3 and M4) lies
@@ -44,7 +51,7 @@ now reads 0.71 nA at ff_hot.
 mirror gate is no longer pulled up, but leakage through M2 and the tail brings
 it from about 1.2 V to 0.06 V in 85 us asleep at ff_hot (scratch run of the
 supply bench with each block on its own supply). The wake still settles in
-1.155 us at ff_hot. A keeper for this node is left for the corner work.
+0.68 us at ff_hot (``signoff run``). A keeper for this node is left for the corner work.
 
 Reference and bias
 ------------------
@@ -80,6 +87,11 @@ reference current by about 1.2% for tens of microseconds, and settle_us read
 wake bench read 3.45 us at ss_cold. The current-sensing start-up brought it to
 1.17 us.
 
+**Warm counts.** With the reference settled in 0.20 us at ss_cold, a BIAS state
+of 32 cycles only delayed the wake. The warm counts are now N1 = 16 and
+N2 = 48, which moves READY to 1.57 us and the settling to about 0.7 us at every
+corner, inside the 1 us stretch goal. The cold counts stay at 64 and 160.
+
 Sizing data
 -----------
 
@@ -96,6 +108,11 @@ Benches and logic
 **Noise figure not found.** ngspice's meas does not work on a noise analysis.
 The noise bench runs .noise at the single frequency of 100 kHz and reads the
 input-referred spectrum directly.
+
+**Repeated time points.** wrdata prints 11 digits, and near a breakpoint ngspice
+takes steps of a femtosecond, so the wake record at tt held rows with equal
+times and the measure refused it. The wake script keeps the last row at each
+time and still refuses a time that runs backwards.
 
 **Unsettled wake read as a pass.** The settling measure takes the final value
 from the last sample, so an output still moving at the end of its window would

@@ -27,7 +27,7 @@ Findings on the plan
        because a larger mirror gate put its pole under the crossover (see the
        design notes). M6 has a pfet_01v8 header.
      - dc_gain, unity_gain_bandwidth and phase_margin at vcm 1.2 V and ss_cold
-       (``signoff run``, 66.5 dB, 17.1 MHz, 79 deg), the operating-point table
+       (``signoff run``, 68.3 dB, 16.4 MHz, 85 deg), the operating-point table
        at ss_cold (``make op``, vcm 0.975 V), and sleep_current at ff_hot. An
        op run at ss_cold and vcm 1.2 V gave M1 a VDS of 0.23 V against a VDSAT
        of 0.045 V. It was run once by hand and is not in the committed table.
@@ -47,7 +47,7 @@ Findings on the plan
      - serious
      - M8 has its own footer (nfet_01v8 W=1 L=0.15), and the M5 and M7 footers
        are 4 and 16 times it, at the same current density.
-     - unity_gain_bandwidth at ss_cold (16.4 MHz), active_current (64.0 uA at
+     - unity_gain_bandwidth at ss_cold (13.7 MHz), active_current (64.0 uA at
        tt) and the operating-point table (``make op``), where the tail reads
        9.96 uA at tt.
    * - R4
@@ -58,16 +58,16 @@ Findings on the plan
        block orders sleep entry from PD by gate delays: the amplifier turns
        off, then the hold switch opens, then the bias is removed.
      - sleep_current from the supply bench with CLK stopped 20 ns after PD
-       rises (0.71 nA at ff_hot), ``make seq-smoke`` and ``make seq-tb`` (PD
+       rises (0.72 nA at ff_hot), ``make seq-smoke`` and ``make seq-tb`` (PD
        rise with CLK stopped). The logic bench around the model is not built
        yet and is listed as pending.
    * - R5
      - A 16-cycle BIAS state is shorter than the reference settling at
        ss_cold.
      - minor
-     - N1 = 32 is kept. The startup bench now shows 0.20 us at ss_cold, so N1
-       can be shortened in a later release.
-     - startup_time (0.20 us at ss_cold) and wake at ss_cold (1.17 us), both
+     - N1 was kept at 32 until the startup bench showed 0.20 us at ss_cold.
+       The warm counts are now N1 = 16 (0.5 us) and N2 = 48.
+     - startup_time (0.20 us at ss_cold) and wake at ss_cold (0.74 us), both
        ``signoff run``.
    * - R6
      - A retention limit taken from a 2 mV droop would turn the 100 us wake
@@ -75,7 +75,7 @@ Findings on the plan
      - minor
      - Droop budget of 150 mV, long-channel nfet_01v8 hold switch (W=1 L=2),
        retention limit of 6400 cycles, cold flag cleared only at READY.
-     - wake at ff_hot (1.155 us, ``signoff run``) and ``make seq-tb``
+     - wake at ff_hot (0.68 us, ``signoff run``) and ``make seq-tb``
        (retention at RETAIN less and more 20 cycles). A scratch run at ff_hot
        showed VBN_S 48 mV below its operating point after 85 us asleep.
    * - R7
@@ -136,5 +136,5 @@ Second review cases
        of a cold wake, and the hold block closes the hold switch on release
        or precharge. AMP_EN still follows release alone.
      - cold_ready_after_settle, a row of signoff/lumba.toml on the wake
-       bench's cold wake after reset (2.77 us at ss_cold, ``signoff run``),
+       bench's cold wake after reset (2.81 us at ss_cold, ``signoff run``),
        and ``make seq-smoke`` (precharge in the cold BIAS state only).

@@ -1,8 +1,8 @@
 # LUMBA
 
-LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 2 us, and asleep it draws well under 100 nA from VDDA. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source.
+LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 1 us, and asleep it draws well under 100 nA from VDDA. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source.
 
-The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. A hold network keeps the compensation capacitor, the load mirror gate and the tail and sink gate line at their operating charge through sleep, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer, clocked at 32 MHz, orders the wake-up and raises READY.
+The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. A hold network keeps the compensation capacitor and the tail and sink gate line at their operating charge through sleep, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer, clocked at 32 MHz, orders the wake-up and raises READY.
 
 ```
   VDDA
@@ -25,20 +25,20 @@ Every figure below is from the schematic netlists with junction areas and estima
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 66.5 dB | ss_cold, vcm 1.2 V | schematic, dcgain bench |
-| unity-gain bandwidth | at least 10 MHz | 16.4 MHz | ss_cold, vcm 0.75 V | schematic, loop bench |
-| phase margin | at least 55 deg | 57.9 deg | ff_hot, vcm 1.2 V | schematic, loop bench |
-| wake-up to 1 mV after 100 us of sleep | at most 2 us | 1.17 us | ss_cold | schematic, wake bench |
-| READY after PD release | at most 2.5 us | 2.07 us | every corner | schematic, wake bench |
-| READY less settling | at least 0 | 0.90 us | ss_cold | schematic, wake bench |
+| DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 68.3 dB | ss_cold, vcm 1.2 V | schematic, dcgain bench |
+| unity-gain bandwidth | at least 10 MHz | 13.7 MHz | ss_cold, vcm 0.75 V | schematic, loop bench |
+| phase margin | at least 55 deg | 61.0 deg | ff_hot, vcm 1.2 V | schematic, loop bench |
+| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.74 us | ss_cold | schematic, wake bench |
+| READY after PD release | at most 2.5 us | 1.57 us | every corner | schematic, wake bench |
+| READY less settling | at least 0 | 0.84 us | ss_cold | schematic, wake bench |
 | reference start-up to 1% | at most 1 us | 0.20 us | ss_cold | schematic, startup bench |
 | reference after a 100 us supply ramp | 0.99 to 1.01 | 1.000 | every corner | schematic, startup bench |
-| sleep current | at most 100 nA | 0.71 nA | ff_hot | schematic, supply bench |
+| sleep current | at most 100 nA | 0.72 nA | ff_hot | schematic, supply bench |
 | active current | at most 160 uA | 64.0 uA | tt | schematic, supply bench |
 | offset sigma, 30 mismatch samples | at most 3 mV | 1.48 mV | tt | schematic, offset bench |
-| wake-up, stretch | at most 1 us | 1.17 us, missed | ss_cold | schematic, wake bench |
+| wake-up, stretch | at most 1 us | 0.74 us | ss_cold | schematic, wake bench |
 | input noise at 100 kHz, stretch | at most 40 nV/rtHz | 24.4 nV/rtHz | ff_hot | schematic, noise bench (.noise estimate) |
-| READY less settling, cold wake after reset | at least 0 | 2.77 us | ss_cold | schematic, wake bench |
+| READY less settling, cold wake after reset | at least 0 | 2.81 us | ss_cold | schematic, wake bench |
 
 The real-number model, the sequencer's own bench and flow, the layout and the datasheet are not built yet. signoff/pending lists them with every row that they leave open.
 
