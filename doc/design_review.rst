@@ -39,8 +39,13 @@ Findings on the plan
        is isolated in sleep by the M3, M4 and M6 headers and the M5 and M7
        footers.
      - unity_gain_bandwidth and phase_margin at vcm 0.75, 0.975 and 1.2 V at
-       every corner (``signoff run``). The one-off loop run at the corner
-       crossings has not been run yet.
+       every corner (``signoff run``). A one-off run of the loop and dcgain
+       benches at four crossings (ff at 1.62 V and 85 C with R and C low, ss
+       at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and
+       C high, ss at 1.62 V and 85 C with R and C high), at the three vcm
+       values, gave at least 12.9 MHz, 63.1 deg and 68.0 dB. It was made with
+       ``signoff sim`` from a configuration of those corners that is kept
+       outside the project, and is not part of CI.
    * - R3
      - Footers under M5 and M7 but none under M8 cut the mirrored currents by
        about 35%, and GBW at ss_cold falls below 10 MHz.
