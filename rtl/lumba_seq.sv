@@ -70,17 +70,13 @@ module lumba_seq #(
           bias_en    <= 1'b1;
           precharge  <= cold;
         end
-        BIAS: begin
+        BIAS, SETTLE: begin
           wake_count <= wake_count + 1'b1;
-          if (bias_done) begin
+          if (state == BIAS && bias_done) begin
             state        <= SETTLE;
             release_hold <= 1'b1;
             precharge    <= 1'b0;
-          end
-        end
-        SETTLE: begin
-          wake_count <= wake_count + 1'b1;
-          if (settle_done) begin
+          end else if (state == SETTLE && settle_done) begin
             state <= READY;
             ready <= 1'b1;
           end

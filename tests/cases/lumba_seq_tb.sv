@@ -31,6 +31,19 @@ module lumba_seq_tb;
     repeat (count) @(posedge clk);
   endtask
 
+  // pd rises with the clock stopped, then the clock restarts for the next wake
+  task automatic stopped_clock_sleep(input string name, input bit cold_next);
+    clk_run = 1'b0;
+    #20;
+    pd = 1'b1;
+    #1;
+    check({name, " clears without clock"}, outputs == 4'b0);
+    #500;
+    clk_run = 1'b1;
+    cycles(100);
+    wake({"after ", name}, cold_next);
+  endtask
+
   // drop pd between edges and count edges to each output
   task automatic wake(input string name, input bit cold);
     int edges = 0;
@@ -88,15 +101,7 @@ module lumba_seq_tb;
     pd = 1'b0;
     cycles(40);
     #3;
-    clk_run = 1'b0;
-    #20;
-    pd = 1'b1;
-    #1;
-    check("abort clears without clock", outputs == 4'b0);
-    #500;
-    clk_run = 1'b1;
-    cycles(100);
-    wake("after abort", 1'b1);
+    stopped_clock_sleep("abort", 1'b1);
 
     // retention limit
     sleep(RETAIN - 20);
@@ -111,15 +116,7 @@ module lumba_seq_tb;
 
     // ready, then pd with the clock stopped
     @(negedge clk);
-    clk_run = 1'b0;
-    #100;
-    pd = 1'b1;
-    #1;
-    check("ready clears without clock", outputs == 4'b0);
-    #1000;
-    clk_run = 1'b1;
-    cycles(100);
-    wake("after stopped clock", 1'b0);
+    stopped_clock_sleep("ready", 1'b0);
 
     // reset while ready makes the next wake cold
     rst_n = 1'b0;
