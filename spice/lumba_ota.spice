@@ -20,9 +20,9 @@ XMH4 SRC4 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.7 as=3
 
 * tail
 * ic 7, four units of the master M8 for 10 uA
-XM5 TAIL VBN_S FOOT5 VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.3 as=2.9 pd=20 ps=25
-* switch, four units of the master footer, same drop as M8's
-XMF5 FOOT5 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM5 DRAIN5 VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.3 as=2.9 pd=20 ps=25
+* switch in the drain so that the channel of M5 stays at VSSA in sleep, four units of the M8 switch
+XMF5 TAIL AMP_EN DRAIN5 VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * second stage
 * ic 14, gm6 = 540 uS at 40 uA puts p2 above twice the crossover with the 2 pF load, L = 1.5 for second-stage gain
@@ -30,9 +30,9 @@ XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=108 L=1.5 nf=12 ad=15.7 as=17 
 * switch, 5 mV drop at 40 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=14 as=16 pd=110 ps=125
 * ic 7, sixteen units of the master M8 for 40 uA
-XM7 OUT VBN_S FOOT7 VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.4 pd=76 ps=86
-* switch, sixteen units of the master footer
-XMF7 FOOT7 AMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.3 as=4.6 pd=19 ps=37
+XM7 DRAIN7 VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.3 as=10.4 pd=76 ps=86
+* switch, sixteen units of the M8 switch, runs as a cascode when OUT is high
+XMF7 OUT AMP_EN DRAIN7 VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.3 as=4.6 pd=19 ps=37
 
 * compensation
 * 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2 and ff_hot keeps 61 deg
@@ -46,5 +46,7 @@ CwMIR MIR VSSA 5f
 CwTAIL TAIL VSSA 5f
 CwOUT OUT VSSA 20f
 CwVBN VBN_S VSSA 20f
+CwD5 DRAIN5 VSSA 2f
+CwD7 DRAIN7 VSSA 5f
 
 .ends lumba_ota
