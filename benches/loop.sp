@@ -10,17 +10,17 @@ VBE BE_S 0 {vdd}
 RBE BE_S BIAS_EN 1k
 VREL REL_S 0 {vdd}
 RREL REL_S RELEASE 1k
-VPRE PRE_S 0 0
-RPRE PRE_S PRECHARGE 1k
+VCON CON_S 0 {vdd}
+RCON CON_S CONNECT 1k
 
 * input from 1 kohm, loop broken by a series voltage probe at the gate of INN
 VIN IN_S 0 {vcm}
 RIN IN_S INP 1k
-XDUT VDDA 0 INP INN OUT PD BIAS_EN RELEASE PRECHARGE lumba_amp
+XDUT VDDA 0 INP INN OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
 VPROBE INN OUT 0 ac 1
 
 * adc sampling load
-RL OUT OL 200
+RL VOUT OL 200
 CL OL 0 2p
 
 .control

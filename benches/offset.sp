@@ -9,23 +9,23 @@ VBE BE_S 0 {vdd}
 RBE BE_S BIAS_EN 1k
 VREL REL_S 0 {vdd}
 RREL REL_S RELEASE 1k
-VPRE PRE_S 0 0
-RPRE PRE_S PRECHARGE 1k
+VCON CON_S 0 {vdd}
+RCON CON_S CONNECT 1k
 
 * unity gain at 0.975 V from 1 kohm
 VIN IN_S 0 0.975
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT PD BIAS_EN RELEASE PRECHARGE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
 
 * adc sampling load
-RL OUT OL 200
+RL VOUT OL 200
 CL OL 0 2p
 
 .control
 set num_threads=1
-save v(out)
+save v(vout)
 op
-let vos_mv = 1000*(v(out) - 0.975)
+let vos_mv = 1000*(v(vout) - 0.975)
 print vos_mv
 .endc
 .end

@@ -1,33 +1,30 @@
-lumba supply current awake and asleep
+lumba supply current awake and asleep, sequencer as the kit's cells
 .include spice/lumba_amp.spice
+.include $ROOT/build/seq/lumba_seq_cells.spice
 .param tclk=31.25n
 
-* supply, clock stopped just after the pd rise at 10 us
+* supplies
 VDD VDDA 0 {vdd}
-VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p {tclk/2-100p} {tclk} 321)
+VDDD VDDD 0 {vddd}
+
+* 32 MHz clock running through sleep, reset, power-down from 10 us
+VCLK CLK_S 0 pulse(0 {vddd} 10n 100p 100p {tclk/2-100p} {tclk})
 RCLK CLK_S CLK 100
 CCLK CLK 0 2f
-VRST RST_S 0 pwl(0 0 200n 0 201n {vdd})
+VRST RST_S 0 pwl(0 0 200n 0 201n {vddd})
 RRST RST_S RST_N 1k
-VPD PD_S 0 pwl(0 {vdd} 500n {vdd} 501n 0 10u 0 10.001u {vdd})
+VPD PD_S 0 pwl(0 {vddd} 500n {vddd} 501n 0 10u 0 10.001u {vddd})
 RPD PD_S PD 1k
 
-* sequencer in d_cosim
-ABRIDGE_IN [PD RST_N CLK] [PD_D RST_N_D CLK_D] bridge_in
-ASEQ [PD_D RST_N_D CLK_D] [READY_D PRECHARGE_D RELEASE_D BIAS_EN_D] seq
-ABRIDGE_OUT [READY_D PRECHARGE_D RELEASE_D BIAS_EN_D] [READY PRECHARGE_O RELEASE_O BIAS_EN_O] bridge_out
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-.model seq d_cosim(simulation="$ROOT/build/seq/lumba_seq_cosim.so" delay=100p)
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-RBE BIAS_EN_O BIAS_EN 1k
-RREL RELEASE_O RELEASE 1k
-RPRE PRECHARGE_O PRECHARGE 1k
+* sequencer
+XSEQ CLK RST_N PD BIAS_EN CONNECT RELEASE READY VDDD 0 lumba_seq_cells
+CREADY READY 0 5f
 
 * input at mid range, load reset in sleep
 VIN IN_S 0 0.975
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT PD BIAS_EN RELEASE PRECHARGE lumba_amp
-RL OUT OL 200
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+RL VOUT OL 200
 CL OL 0 2p
 VRES RES_S 0 pwl(0 0 20u 0 20.001u {vdd})
 RRES RES_S RES 1k
@@ -35,12 +32,20 @@ XRES OL RES 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 p
 
 .control
 set num_threads=1
-save i(VDD)
+save i(VDD) i(VDDD) v(ready)
 tran 1n 95u 0 20n
-meas tran active avg i(VDD) from=7u to=10u
-meas tran asleep avg i(VDD) from=40u to=95u
-let active_ua = -active*1e6
-let sleep_na = -asleep*1e9
-print active_ua sleep_na
+meas tran analog_active avg i(VDD) from=7u to=10u
+meas tran digital_active avg i(VDDD) from=7u to=10u
+meas tran analog_asleep avg i(VDD) from=40u to=95u
+meas tran digital_asleep avg i(VDDD) from=40u to=95u
+meas tran ready_high min v(ready) from=7u to=10u
+let active_ua = -(analog_active + digital_active)*1e6
+let sleep_na = -(analog_asleep + digital_asleep)*1e9
+let vdda_active_ua = -analog_active*1e6
+let vddd_active_ua = -digital_active*1e6
+let vdda_sleep_na = -analog_asleep*1e9
+let vddd_sleep_na = -digital_asleep*1e9
+let ready_v = ready_high
+print active_ua sleep_na vdda_active_ua vddd_active_ua vdda_sleep_na vddd_sleep_na ready_v
 .endc
 .end

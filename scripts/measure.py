@@ -176,3 +176,80 @@ def worst(values, sense):
     if sense == "min":
         return float(values.min())
     raise ValueError(f"sense must be max or min, not {sense!r}")
+
+
+def drop_repeated_times(table, scale="time"):
+    """The table without the earlier samples of each repeated time point.
+
+    wrdata prints 11 digits, so the femtosecond steps that ngspice takes at a
+    breakpoint print one time twice. The later sample is kept.
+    """
+    if scale not in table:
+        raise ValueError(f"no {scale} column")
+    t = np.asarray(table[scale], dtype=float)
+    for name, values in table.items():
+        if np.shape(values) != t.shape:
+            raise ValueError(f"{name} has {np.size(values)} samples against {t.size} of {scale}")
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError(f"{scale} must be one-dimensional with at least two samples")
+    steps = np.diff(t)
+    if np.any(steps < 0):
+        raise ValueError(f"{scale} runs backwards")
+    keep = np.append(steps > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
+
+
+def value_at(t, v, time):
+    """v interpolated at time."""
+    t, v = _series(t, v)
+    if not t[0] <= time <= t[-1]:
+        raise ValueError(f"time {time:g} lies outside the record [{t[0]:g}, {t[-1]:g}]")
+    return float(np.interp(time, t, v.astype(float)))
+
+
+def segment(t, v, t0, t1):
+    """Samples of v over [t0, t1], with the interpolated values at both ends."""
+    t, v = _series(t, v)
+    v = v.astype(float)
+    if not t1 > t0:
+        raise ValueError("the segment must end after it starts")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"segment [{t0:g}, {t1:g}] lies outside the record [{t[0]:g}, {t[-1]:g}]")
+    inside = (t > t0) & (t < t1)
+    return (np.concatenate(([t0], t[inside], [t1])),
+            np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)])))
+
+
+def crossing_times(t, v, level, rising=True):
+    """Every instant where v crosses level in the given direction, in order."""
+    t, v = _series(t, v)
+    v = v.astype(float)
+    if rising:
+        hits = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        hits = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    share = (level - v[hits]) / (v[hits + 1] - v[hits])
+    return t[hits] + share * (t[hits + 1] - t[hits])
+
+
+def edge_time(t, v, level, start, stop, rising=True):
+    """First crossing of level in the given direction within [start, stop]."""
+    times, values = segment(t, v, start, stop)
+    found = crossing_times(times, values, level, rising)
+    if len(found) == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"no {direction} crossing of {level:g} in [{start:g}, {stop:g}]")
+    return float(found[0])
+
+
+def excursion(t, v, level, direction, start=None, stop=None):
+    """Largest distance by which v passes level over [start, stop].
+
+    direction is +1 for the distance above level and -1 for the distance below
+    it. A signal that never passes level gives 0.
+    """
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be +1 or -1, not {direction!r}")
+    t, v = _series(t, v)
+    times, values = segment(t, v, t[0] if start is None else start, t[-1] if stop is None else stop)
+    return float(max(0.0, np.max(direction * (values - level))))

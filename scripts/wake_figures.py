@@ -1,73 +1,191 @@
 """Wake-up figures from the wake bench's record."""
 
+import argparse
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import crossing_time, read_table, settle_time  # noqa: E402
+from measure import (average, crossing_times, drop_repeated_times, edge_time,  # noqa: E402
+                     excursion, read_table, segment, settle_time, value_at, worst)
 
 BAND = 1e-3
 HOLD = 0.3e-6
+HELD_AVERAGE = 0.5e-6
+SHORTEST_WINDOW = 2 * HOLD
+
+COLUMNS = ["time", "v(vout)", "v(out)", "v(pd)", "v(rst_n)", "v(ready)", "v(xdut.vbn_s)",
+           "v(xdut.xota.mir)", "v(xdut.xota.src3)", "v(xdut.xota.zc)", "v(xdut.amp_en)",
+           "v(xdut.xhold.hold_on)", "v(xdut.bias_en)"]
 
 
-def settled(t, v, start):
-    """Settling time from start.
+def first_after(times, moment, what):
+    later = [time for time in times if time > moment]
+    if not later:
+        raise ValueError(f"no {what} after {moment * 1e6:.3f} us")
+    return later[0]
+
+
+def last_before(times, moment, what):
+    earlier = [time for time in times if time < moment]
+    if not earlier:
+        raise ValueError(f"no {what} before {moment * 1e6:.3f} us")
+    return earlier[-1]
+
+
+def settling(times, values, start, final):
+    """Settling time from start to BAND of final over one window.
 
     An output that has not stayed HOLD seconds in the band by the end of its
     window is reported as settling at the window's end, a bound that fails the
     rows rather than a figure that could pass them.
     """
-    settle = settle_time(t, v, start, BAND)
-    if start + settle > t[-1] - HOLD:
-        print(f"note: output not settled {HOLD * 1e6:g} us before {t[-1] * 1e6:.3f} us", file=sys.stderr)
-        return t[-1] - start
-    return settle
+    end = times[-1]
+    if abs(values[-1] - final) <= BAND:
+        settle = settle_time(times, values, start, BAND, final)
+        if start + settle <= end - HOLD:
+            return settle
+    print(f"note: output not settled {HOLD * 1e6:g} us before {end * 1e6:.3f} us", file=sys.stderr)
+    return end - start
 
 
-def wake_figures(table):
-    """Settling and READY of the cold wake after reset and the warm wake after sleep."""
+def wake(t, vout, ready, level, start, end, name):
+    """Settling, READY and overshoot of one wake over [start, end]."""
+    if end - start < SHORTEST_WINDOW:
+        raise ValueError(f"the {name} window from {start * 1e6:.3f} us is {(end - start) * 1e6:.3f} us long, "
+                         f"too short to judge")
+    times, values = segment(t, vout, start, end)
+    final = average(times, values, end - HOLD, end)
+    settle = settling(times, values, start, final)
+
+    if value_at(t, ready, start) > level:
+        raise ValueError(f"READY is already high at the start of the {name}")
+    try:
+        ready_time = edge_time(t, ready, level, start, end) - start
+    except ValueError:
+        raise ValueError(f"READY did not rise in the {name} ({start * 1e6:.3f} to {end * 1e6:.3f} us)") from None
+
+    # a wake with no step of its own counts a kick either way
+    step = final - values[0]
+    if abs(step) > BAND:
+        overshoot = excursion(times, values, final, int(np.sign(step)))
+    else:
+        overshoot = max(excursion(times, values, final, 1), excursion(times, values, final, -1))
+    return settle, ready_time, overshoot
+
+
+def wake_figures(table, reset=False):
+    """Figures of the cold wake, the main wake and, with reset, the wake from RST_N release."""
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise ValueError("the record lacks " + ", ".join(missing))
+    table = drop_repeated_times({name: table[name] for name in COLUMNS})
     t = table["time"]
-    steps = np.diff(t)
-    if np.any(steps < 0):
-        raise ValueError("time runs backwards in the record")
+    pd = table["v(pd)"]
+    rst_n = table["v(rst_n)"]
+    level = 0.5 * np.max(rst_n)
+    if not level > 0:
+        raise ValueError("RST_N is never high")
 
-    # wrdata prints 11 digits, so steps of a femtosecond at a breakpoint repeat a time; keep the last
-    keep = np.append(steps > 0, True)
-    t = t[keep]
-    out = table["v(out)"][keep]
-    pd = table["v(pd)"][keep]
-    ready = table["v(ready)"][keep]
-    half = 0.5 * np.max(pd)
+    def high(signal, moment):
+        return value_at(t, signal, moment) > level
 
-    cold_start = crossing_time(t, pd, half, t[0], rising=False)
-    sleep_start = crossing_time(t, pd, half, cold_start, rising=True)
-    warm_start = crossing_time(t, pd, half, sleep_start, rising=False)
+    # a PD edge counts only with RST_N high, an RST_N edge only with PD low
+    pd_falls = [time for time in crossing_times(t, pd, level, rising=False) if high(rst_n, time)]
+    pd_rises = [time for time in crossing_times(t, pd, level, rising=True) if high(rst_n, time)]
+    rst_rises = crossing_times(t, rst_n, level, rising=True)
+    rst_falls = crossing_times(t, rst_n, level, rising=False)
+    rst_falls_awake = [time for time in rst_falls if not high(pd, time)]
+    starts = sorted(pd_falls + [time for time in rst_rises if not high(pd, time)])
+    entries = sorted(pd_rises + rst_falls_awake)
 
-    # the cold wake ends at sleep entry, so it is judged on its own window
-    awake = t <= sleep_start
-    cold_settle = settled(t[awake], out[awake], cold_start)
-    cold_ready = crossing_time(t, ready, half, cold_start) - cold_start
-    if cold_start + cold_ready > sleep_start:
-        raise ValueError("READY did not rise in the cold wake")
+    # events
+    if len(rst_rises) == 0:
+        raise ValueError("RST_N never rises")
+    cold_start = first_after(pd_falls, rst_rises[0], "PD fall after RST_N rises")
+    cold_entry = first_after(pd_rises, cold_start, "PD rise after the cold wake")
+    main_start = pd_falls[-1]
+    if main_start < cold_entry:
+        raise ValueError(f"no PD fall after the sleep entry at {cold_entry * 1e6:.3f} us")
 
-    settle = settled(t, out, warm_start)
-    ready_time = crossing_time(t, ready, half, warm_start) - warm_start
+    def window_end(start):
+        return min([entry for entry in entries if entry > start] + [t[-1]])
 
-    return {
-        "settle_us": settle * 1e6,
-        "ready_us": ready_time * 1e6,
-        "ready_margin_us": (ready_time - settle) * 1e6,
-        "cold_settle_us": cold_settle * 1e6,
-        "cold_ready_us": cold_ready * 1e6,
-        "cold_margin_us": (cold_ready - cold_settle) * 1e6,
+    vout = table["v(vout)"]
+    ready = table["v(ready)"]
+    figures = {}
+    wakes = [("main wake", main_start, ["settle_us", "ready_us", "ready_margin_us", "overshoot_mv"]),
+             ("cold wake", cold_start, ["cold_settle_us", "cold_ready_us", "cold_margin_us", "cold_overshoot_mv"])]
+    if reset:
+        reset_entry = first_after(rst_falls, main_start, "RST_N fall after the main wake")
+        if high(pd, reset_entry):
+            raise ValueError(f"PD is high at the RST_N fall at {reset_entry * 1e6:.3f} us")
+        reset_start = first_after(rst_rises, reset_entry, "RST_N rise after its fall")
+        if high(pd, reset_start):
+            raise ValueError(f"PD is high at the RST_N rise at {reset_start * 1e6:.3f} us")
+        wakes.append(("wake from RST_N release", reset_start,
+                      ["reset_settle_us", "reset_ready_us", "reset_margin_us", "reset_overshoot_mv"]))
+    for name, start, names in wakes:
+        settle, ready_time, overshoot = wake(t, vout, ready, level, start, window_end(start), name)
+        values = [settle * 1e6, ready_time * 1e6, (ready_time - settle) * 1e6, overshoot * 1e3]
+        figures.update(zip(names, values))
+
+    # held errors against the end of the wake before the sleep, signed
+    previous_entry = last_before(entries, main_start, "sleep entry")
+    awake_from = last_before(starts, previous_entry, "wake")
+    if previous_entry - HELD_AVERAGE < awake_from:
+        raise ValueError(f"awake for less than {HELD_AVERAGE * 1e6:g} us before the sleep entry "
+                         f"at {previous_entry * 1e6:.3f} us")
+    held = {
+        "held_vbn_mv": table["v(xdut.vbn_s)"],
+        "held_mirror_mv": table["v(xdut.xota.mir)"] - table["v(xdut.xota.src3)"],
+        "held_cc_mv": table["v(xdut.xota.zc)"] - table["v(out)"],
     }
+    for name, signal in held.items():
+        awake = average(t, signal, previous_entry - HELD_AVERAGE, previous_entry)
+        figures[name] = (value_at(t, signal, main_start) - awake) * 1e3
+
+    # the amplifier's own part of the main wake, from release to settled
+    amp_en = table["v(xdut.amp_en)"]
+    release = crossing_times(*segment(t, amp_en, main_start, window_end(main_start)), level, rising=True)
+    if len(release) == 0:
+        raise ValueError(f"AMP_EN did not rise in the main wake at {main_start * 1e6:.3f} us")
+    figures["release_us"] = (release[0] - main_start) * 1e6
+    figures["ota_settle_us"] = figures["settle_us"] - figures["release_us"]
+
+    # sleep-entry order, from the fall of each control nearest to the entry
+    hold_gaps = []
+    bias_gaps = []
+    for entry in entries:
+        awake_from = last_before(starts, entry, "wake")
+        stop = min([start for start in starts if start > entry] + [t[-1]])
+        falls = {}
+        for control, column in [("AMP_EN", "v(xdut.amp_en)"), ("HOLD_ON", "v(xdut.xhold.hold_on)"),
+                                ("BIAS_EN", "v(xdut.bias_en)")]:
+            found = crossing_times(*segment(t, table[column], awake_from, stop), level, rising=False)
+            if len(found) == 0:
+                raise ValueError(f"{control} did not fall in the wake and sleep around the entry "
+                                 f"at {entry * 1e6:.3f} us")
+            falls[control] = found[np.argmin(np.abs(found - entry))]
+        hold_gaps.append(falls["HOLD_ON"] - falls["AMP_EN"])
+        bias_gaps.append(falls["BIAS_EN"] - falls["HOLD_ON"])
+    figures["entry_hold_ns"] = worst(hold_gaps, "min") * 1e9
+    figures["entry_bias_ns"] = worst(bias_gaps, "min") * 1e9
+    return figures
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures = wake_figures(read_table(os.path.join(folder, "wake.txt")))
+    parser = argparse.ArgumentParser(description="Print the wake bench's figures from its record.")
+    parser.add_argument("record", nargs="?", default="wake.txt", help="wrdata file in $SIGNOFF_DIR")
+    parser.add_argument("--reset", action="store_true", help="also judge the wake from RST_N release")
+    arguments = parser.parse_args()
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.record)
+    try:
+        figures = wake_figures(read_table(path), reset=arguments.reset)
+    except (OSError, ValueError) as error:
+        sys.exit(f"{path}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

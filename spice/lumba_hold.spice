@@ -33,7 +33,7 @@ XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd
 XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends lumba_hold_nor
 
-.subckt lumba_hold VDDA VSSA PD BIAS_EN_IN RELEASE_IN PRECHARGE_IN VBN_M VBN_S BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B
+.subckt lumba_hold VDDA VSSA PD BIAS_EN_IN CONNECT_IN RELEASE_IN VBN_M VBN_S OUT VOUT BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B
 
 * release inverted
 XIREL RELEASE_IN RELEASE_B VDDA VSSA lumba_hold_inv
@@ -43,10 +43,14 @@ XAMP RELEASE_B PD AMP_ON VDDA VSSA lumba_hold_nor
 XAMPB AMP_ON AMP_EN_B VDDA VSSA lumba_hold_driver
 XAMPD AMP_EN_B AMP_EN VDDA VSSA lumba_hold_driver
 
-* hold switch gate, opened a few ns after the amplifier turns off
+* hold switch gate
+* The switch stays closed until the delayed amplifier enable has fallen, so it
+* opens after the amplifier whether PD, RST_N or the sequencer starts the entry.
+XAD1 AMP_ON AMP_D1 VDDA VSSA lumba_hold_slow
+XAD2 AMP_D1 AMP_D VDDA VSSA lumba_hold_slow
 XPD1 PD PD_D1 VDDA VSSA lumba_hold_slow
 XPD2 PD_D1 PD_D VDDA VSSA lumba_hold_slow
-XHREQ RELEASE_IN PRECHARGE_IN HOLD_REQ_B VDDA VSSA lumba_hold_nor
+XHREQ CONNECT_IN AMP_D HOLD_REQ_B VDDA VSSA lumba_hold_nor
 XHOLD HOLD_REQ_B PD_D HOLD_ON VDDA VSSA lumba_hold_nor
 
 * bias enable, held until the hold switch is open
@@ -59,11 +63,20 @@ XBIASD BIAS_EN_B BIAS_EN VDDA VSSA lumba_hold_inv
 * switch, long channel keeps the charge injection and leakage on VBN_S small
 XSW VBN_M HOLD_ON VBN_S VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output switch
+* Cuts the OTA from the pin in sleep, outside the loop, so that the ADC's reset
+* of VOUT cannot reach the floating output, Cc and the mirror.
+* switch, W/L 35 for about 6 kohm at mid-rail and ss_cold, 12 ns with the 2 pF load
+XSON OUT AMP_EN VOUT VSSA sky130_fd_pr__nfet_01v8_lvt W=17.5 L=0.5 nf=4 ad=2.5 as=3.2 pd=21 ps=27
+* switch, lvt for the upper half of the range, twice the nfet width
+XSOP OUT AMP_EN_B VOUT VDDA sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 nf=8 ad=5.1 as=5.8 pd=40 ps=46
+
 * wire load estimates
 CwHOLD HOLD_ON VSSA 5f
 CwAMP AMP_EN VSSA 10f
 CwAMPB AMP_EN_B VSSA 10f
 CwBIAS BIAS_EN VSSA 10f
 CwBIASB BIAS_EN_B VSSA 10f
+CwVOUT VOUT VSSA 20f
 
 .ends lumba_hold

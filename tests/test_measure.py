@@ -12,7 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import average, crossing_time, loop_margins, read_table, settle_time, worst  # noqa: E402
+from measure import (average, crossing_time, crossing_times, drop_repeated_times, edge_time,  # noqa: E402
+                     excursion, loop_margins, read_table, segment, settle_time, value_at, worst)
 
 
 class ReadTableTest(unittest.TestCase):
@@ -226,6 +227,128 @@ class WorstTest(unittest.TestCase):
             worst([1.0, math.nan], "min")
         with self.assertRaises(ValueError):
             worst([1.0, 2.0], "largest")
+
+
+class DropRepeatedTimesTest(unittest.TestCase):
+    def test_keeps_the_last_of_each_repeat(self):
+        table = {"time": np.array([0, 1, 1, 2, 2, 2, 3.0]), "v": np.array([0, 5, 1, 7, 8, 2, 3.0])}
+        kept = drop_repeated_times(table)
+        np.testing.assert_array_equal(kept["time"], [0, 1, 2, 3])
+        np.testing.assert_array_equal(kept["v"], [0, 1, 2, 3])
+
+    def test_errors(self):
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"time": np.array([0, 2, 1.0]), "v": np.zeros(3)})
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"time": np.array([0, 1, 2.0]), "v": np.zeros(2)})
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"v": np.zeros(3)})
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"time": np.array([0.0]), "v": np.zeros(1)})
+
+
+class ValueAtTest(unittest.TestCase):
+    t = [0, 1, 3]
+    v = [0, 2, -2]
+
+    def test_values(self):
+        self.assertAlmostEqual(value_at(self.t, self.v, 0.25), 0.5)
+        self.assertAlmostEqual(value_at(self.t, self.v, 2.5), -1.0)
+        self.assertAlmostEqual(value_at(self.t, self.v, 3), -2.0)
+
+    def test_errors(self):
+        with self.assertRaises(ValueError):
+            value_at(self.t, self.v, -0.1)
+        with self.assertRaises(ValueError):
+            value_at(self.t, self.v, 3.1)
+        with self.assertRaises(ValueError):
+            value_at([0, 1], [0, math.nan], 0.5)
+
+
+class SegmentTest(unittest.TestCase):
+    t = [0, 1, 2, 4]
+    v = [0, 2, 2, 0]
+
+    def test_interpolated_ends(self):
+        times, values = segment(self.t, self.v, 0.5, 3)
+        np.testing.assert_allclose(times, [0.5, 1, 2, 3])
+        np.testing.assert_allclose(values, [1, 2, 2, 1])
+
+    def test_ends_on_samples(self):
+        times, values = segment(self.t, self.v, 1, 2)
+        np.testing.assert_allclose(times, [1, 2])
+        np.testing.assert_allclose(values, [2, 2])
+
+    def test_errors(self):
+        with self.assertRaises(ValueError):
+            segment(self.t, self.v, 2, 2)
+        with self.assertRaises(ValueError):
+            segment(self.t, self.v, -1, 2)
+        with self.assertRaises(ValueError):
+            segment(self.t, self.v, 1, 5)
+
+
+class CrossingTimesTest(unittest.TestCase):
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0, 1, 0, 2, 0, 0]
+
+    def test_every_edge(self):
+        np.testing.assert_allclose(crossing_times(self.t, self.v, 0.5), [0.5, 2.25])
+        np.testing.assert_allclose(crossing_times(self.t, self.v, 0.5, rising=False), [1.5, 3.75])
+
+    def test_no_edge_is_empty(self):
+        self.assertEqual(len(crossing_times(self.t, self.v, 3.0)), 0)
+
+
+class EdgeTimeTest(unittest.TestCase):
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0, 1, 0, 2, 0, 0]
+
+    def test_first_edge_in_window(self):
+        self.assertAlmostEqual(edge_time(self.t, self.v, 0.5, 0, 5), 0.5)
+        self.assertAlmostEqual(edge_time(self.t, self.v, 0.5, 1, 5), 2.25)
+        self.assertAlmostEqual(edge_time(self.t, self.v, 0.5, 0, 5, rising=False), 1.5)
+        self.assertAlmostEqual(edge_time(self.t, self.v, 0.5, 1.6, 5, rising=False), 3.75)
+
+    def test_edge_inside_the_first_segment(self):
+        self.assertAlmostEqual(edge_time(self.t, self.v, 0.75, 0.5, 1), 0.75)
+
+    def test_errors(self):
+        with self.assertRaises(ValueError):
+            edge_time(self.t, self.v, 0.5, 0.6, 2.2)
+        with self.assertRaises(ValueError):
+            edge_time(self.t, self.v, 0.5, 2, 3.7, rising=False)
+        with self.assertRaises(ValueError):
+            edge_time(self.t, self.v, 0.5, 3, 6)
+
+
+class ExcursionTest(unittest.TestCase):
+    t = [0, 1, 2, 3, 4]
+    v = [0, 1.3, 0.8, 1.1, 1.0]
+
+    def test_above_and_below(self):
+        self.assertAlmostEqual(excursion(self.t, self.v, 1.0, 1), 0.3)
+        self.assertAlmostEqual(excursion(self.t, self.v, 1.0, -1), 1.0)
+        self.assertAlmostEqual(excursion(self.t, self.v, 1.0, -1, start=1.5), 0.2)
+
+    def test_window(self):
+        self.assertAlmostEqual(excursion(self.t, self.v, 1.0, 1, start=2), 0.1)
+        self.assertAlmostEqual(excursion(self.t, self.v, 1.0, 1, start=0, stop=0.5), 0.0)
+        self.assertAlmostEqual(excursion(self.t, self.v, 0.0, 1, start=0, stop=0.5), 0.65)
+
+    def test_never_passing_gives_zero(self):
+        self.assertEqual(excursion(self.t, self.v, 2.0, 1), 0.0)
+        self.assertEqual(excursion(self.t, self.v, -0.5, -1), 0.0)
+
+    def test_errors(self):
+        with self.assertRaises(ValueError):
+            excursion(self.t, self.v, 1.0, 0)
+        with self.assertRaises(ValueError):
+            excursion(self.t, self.v, 1.0, 2)
+        with self.assertRaises(ValueError):
+            excursion(self.t, self.v, 1.0, 1, start=3, stop=5)
+        with self.assertRaises(ValueError):
+            excursion([0, 1], [0, math.nan], 1.0, 1)
 
 
 if __name__ == "__main__":
