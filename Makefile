@@ -5,9 +5,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: wake
 
 include mk/seq.mk
--include mk/op.mk
+include mk/op.mk
+include mk/sweeps.mk
+include mk/layout.mk
 
-wake: seq
+wake: seq layout
 	signoff sim signoff/lumba.toml wake --corner tt
 
 unit:
@@ -15,7 +17,7 @@ unit:
 
 test: unit seq-lint seq-tb seq-smoke signoff
 
-signoff: seq
+signoff: seq seq-cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

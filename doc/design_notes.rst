@@ -47,11 +47,76 @@ header went to L = 0.5 um, the headers with three times the width to keep
 their drop near 5 mV, and the header gates got larger drivers. The supply bench
 now reads 0.71 nA at ff_hot.
 
-**Load mirror gate not held at ff_hot.** With the long-channel headers the
-mirror gate is no longer pulled up, but leakage through M2 and the tail brings
-it from about 1.2 V to 0.06 V in 85 us asleep at ff_hot (scratch run of the
-supply bench with each block on its own supply). The wake still settles in
-0.68 us at ff_hot (``signoff run``). A keeper for this node is left for the corner work.
+Hold network
+------------
+
+**Held charge lost through the output.** In the first cut the ADC's reset of
+VOUT pulled INN, X (through Cc) and the mirror gate (through M4 and M2) with
+it, so after 100 us of sleep the mirror gate read 0.08 V at ff_hot and the
+voltage across Cc had moved by 0.1 to 0.2 V. The OTA's output is now cut from
+the VOUT pin in sleep by a transmission gate outside the loop (nfet_01v8_lvt
+W=17.5 L=0.5 and pfet_01v8_lvt W=35 L=0.5, on AMP_EN). INN stays on the OTA
+side, so the switch carries no DC current and only adds its resistance to the
+load's RC. The loop's phase margin rose from 61 to 70 deg at tt, because the
+switch also isolates the 2 pF load from OUT at high frequency.
+
+**Footer kick on VBN_S.** With the switches of M5, M7 and M8 in their sources,
+the source nodes rose through sleep and kicked VBN_S 0.43 V up at entry. The
+switches now sit in the drains, so every channel under VBN_S stays at VSSA, and
+the held error of VBN_S is its droop alone (-51 to -73 mV after 100 us).
+
+**Mirror gate and X still drift.** With VOUT cut off, leakage is what remains.
+When VIN moves in sleep the input pair conducts between X, TAIL and the mirror
+node, so these three float together and settle at the leakage balance of the
+headers above and the tail switch below. After 100 us the mirror's
+gate-to-source voltage has lost 0.45 to 0.55 V of its 0.45 to 0.77 V, and the
+voltage across Cc has moved by -0.14 to -0.31 V. Holding these nodes would take
+switches in series with the pair's drains, inside the first stage. That was not
+done, because the sweep below shows that the amplifier recovers from these
+errors within its budget.
+
+**Held-error limits.** The limits of the held-error rows come from the
+amplifier's own part of the wake, from AMP_EN rising to VOUT settled within
+1 mV, whose budget is 200 ns at tt and 250 ns at ss_cold (the wake-up budget of
+the architecture). ``make hold-sensitivity`` reruns the wake with a charge put
+on one held node over the last microsecond of sleep and prints each held error
+with ota_settle_us. Its results at ss_cold, the slowest corner, set the limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - error tested
+     - amplifier's part
+     - limit
+   * - VBN_S
+     - +559 mV, +752 mV, -1095 mV
+     - 235 ns, 278 ns, 220 ns
+     - -600 to +500 mV
+   * - mirror gate to source
+     - +1576 mV (tt +1280, ff_hot +939)
+     - 219 ns
+     - -900 to +900 mV
+   * - across Cc
+     - +273 mV, +365 mV, -287 mV (tt -592, ff_hot -840)
+     - 226 ns, 251 ns, 205 ns
+     - -500 to +300 mV
+
+A negative VBN_S error is bounded by the line's discharge to VSSA, which the
+wake after reset already covers, and the hold switch restores the line in
+CONNECT before release. The mirror recovers through its own diode, and no error
+that the sweep could put on it moved the amplifier's part by more than 20 ns.
+Only positive errors of the mirror were produced, so the negative side of its
+limit is set to the same magnitude without a run behind it. The negative side
+of the Cc limit is shown at tt and ff_hot, and at ss_cold only to -287 mV. At
+tt no tested error took the amplifier's part above 172 ns.
+
+**Overshoot after release.** The release still kicks VOUT when the held
+nodes are far from their operating points. The wake after power-up reset,
+which starts with every island at its leakage balance, overshoots by 0.95 V at
+ff_hot on its way to 0.75 V, and the wake from a sleep entered at 1.2 V
+overshoots by 0.56 V at tt. Every wake still settles within 0.8 us. The
+overshoot is printed by the wake bench for every wake, and no row judges it.
 
 Reference and bias
 ------------------

@@ -1,12 +1,20 @@
 SEQ_DIR      := build/seq
 SEQ_RTL      := rtl/lumba_seq.sv rtl/lumba_seq_cosim.sv
 SEQ_SO       := $(SEQ_DIR)/lumba_seq_cosim.so
+SEQ_CELLS    := $(SEQ_DIR)/lumba_seq_cells.spice
 SEQ_SMOKE    := tests/cases/seq_cosim_smoke.sp
 SEQ_JOBS     ?= 2
 
-.PHONY: seq seq-lint seq-tb seq-smoke
+SEQ_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_LIBERTY  := $(SEQ_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_KIT      := $(SEQ_HD)/spice/sky130_fd_sc_hd.spice
+SEQ_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_*
+
+.PHONY: seq seq-lint seq-tb seq-smoke seq-cells
 
 seq: $(SEQ_SO)
+
+seq-cells: $(SEQ_CELLS)
 
 seq-lint:
 	verilator --lint-only -Wall --top-module lumba_seq_cosim $(SEQ_RTL)
@@ -30,6 +38,25 @@ $(SEQ_SO): $(SEQ_RTL) mk/seq.mk
 	  > ../vlnggen.log 2>&1 || { tail -n 30 ../vlnggen.log; exit 1; }
 	@test -f $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so || { tail -n 30 $(SEQ_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so $@
+
+# The clock gates are modules of their own, so slang keeps the hierarchy for
+# abc to map each alone, and the design is flattened only after mapping. The
+# liberty is also read as cells, so that opt_merge -share_all knows their
+# outputs and merges the copies of the clear gate that abc makes.
+$(SEQ_CELLS): rtl/lumba_seq.sv scripts/seq_cells.py mk/seq.mk
+	@test -f $(SEQ_LIBERTY) || { echo "no liberty at $(SEQ_LIBERTY)"; exit 1; }
+	@test -f $(SEQ_KIT) || { echo "no cell netlist at $(SEQ_KIT)"; exit 1; }
+	mkdir -p $(SEQ_DIR)
+	rm -f $@ $(SEQ_DIR)/lumba_seq_cells.json
+	yosys -q -l $(SEQ_DIR)/cells.log -p "read_liberty -lib $(SEQ_LIBERTY); \
+	  read_slang --best-effort-hierarchy rtl/lumba_seq.sv; \
+	  synth -top lumba_seq; \
+	  dfflibmap $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY); opt_merge; \
+	  abc $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY); \
+	  flatten -noscopeinfo; opt_merge -share_all; opt_clean; \
+	  tee -q -o $(SEQ_DIR)/cells.stat stat -liberty $(SEQ_LIBERTY); \
+	  write_json $(SEQ_DIR)/lumba_seq_cells.json"
+	python3 scripts/seq_cells.py $(SEQ_DIR)/lumba_seq_cells.json $(SEQ_KIT) $@
 
 # the deck quits with a non-zero status on a failed check, and a missing
 # verdict line counts as a failure too

@@ -12,11 +12,12 @@ crossings: seq seq-cells
 	  status=$$?; cat build/sweeps/crossings.log; exit $$status
 
 # settling against charge put on one held node just before the wake, for the held-error limits
-HOLD_CHARGE_PC := -2,-1,-0.5,0.5,1,2
+HOLD_CHARGES := qcc=-2,-1,0,0.5,1,1.5,2 qvbn=-1,0.25,0.5,0.75,1 qmir=-2,-1,1,2
 hold-sensitivity: seq
 	mkdir -p build/sweeps
-	for node in qvbn qmir qcc; do \
+	for charge in $(HOLD_CHARGES); do \
+	  node=$${charge%%=*}; \
 	  signoff sim sweeps/hold.toml hold_sensitivity --corner tt,ss_cold,ff_hot --samples 0 -j $(SWEEP_JOBS) \
-	    --at $$node=$(HOLD_CHARGE_PC) --out build/sweeps/hold_$$node > build/sweeps/hold_$$node.log 2>&1; \
+	    --at $$charge --out build/sweeps/hold_$$node > build/sweeps/hold_$$node.log 2>&1; \
 	  status=$$?; cat build/sweeps/hold_$$node.log; test $$status -eq 0 || exit $$status; \
 	done

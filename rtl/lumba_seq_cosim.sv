@@ -9,8 +9,8 @@ module lumba_seq_cosim (
     .rst_n        (in[1]),
     .pd           (in[2]),
     .bias_en      (out[0]),
-    .release_hold (out[1]),
-    .precharge    (out[2]),
+    .connect      (out[1]),
+    .release_hold (out[2]),
     .ready        (out[3])
   );
 

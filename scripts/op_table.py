@@ -37,6 +37,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 IC_COMMENT = re.compile(rf"^\*\s*ic\s+({NUMBER})\s*(?:,|$)", re.IGNORECASE)
 SWITCH_COMMENT = re.compile(r"^\*\s*switch\s*(?:,|$)", re.IGNORECASE)
+DUMMY_COMMENT = re.compile(r"\*\s*dummy\b", re.IGNORECASE)
 
 
 @dataclass
@@ -115,7 +116,8 @@ def parse_leaf(path, cell, block):
         elif inside and words and words[0][0] in "xX":
             model = next((word for word in words if "=" not in word and word.startswith(KIT_PREFIX)), None)
             kind = model[len(KIT_PREFIX):] if model else ""
-            if re.fullmatch(r"[np]fet_\w+", kind):
+            # dummies carry no current and have no operating point to tabulate
+            if re.fullmatch(r"[np]fet_\w+", kind) and not DUMMY_COMMENT.match(previous):
                 devices.append(_device(words, kind, previous, block, where))
         previous = text
     if not found:

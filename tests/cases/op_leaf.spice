@@ -14,6 +14,9 @@ XM1 OUT IN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=2
 * IC 12 , upper moderate inversion
 XM2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 
+* dummy, end of the pair
+XMD TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=2
+
 * switch, footer
 XMF TAIL EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XR1 OUT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21
