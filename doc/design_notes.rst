@@ -63,14 +63,14 @@ switch also isolates the 2 pF load from OUT at high frequency.
 **Footer kick on VBN_S.** With the switches of M5, M7 and M8 in their sources,
 the source nodes rose through sleep and kicked VBN_S 0.43 V up at entry. The
 switches now sit in the drains, so every channel under VBN_S stays at VSSA, and
-the held error of VBN_S is its droop alone (-51 to -73 mV after 100 us).
+the held error of VBN_S is its droop alone (-54 to -77 mV after 100 us).
 
 **Mirror gate and X still drift.** With VOUT cut off, leakage is what remains.
 When VIN moves in sleep the input pair conducts between X, TAIL and the mirror
 node, so these three float together and settle at the leakage balance of the
 headers above and the tail switch below. After 100 us the mirror's
-gate-to-source voltage has lost 0.45 to 0.55 V of its 0.45 to 0.77 V, and the
-voltage across Cc has moved by -0.14 to -0.31 V. Holding these nodes would take
+gate-to-source voltage has lost 0.44 to 0.53 V of its 0.45 to 0.77 V, and the
+voltage across Cc has moved by -0.14 to -0.26 V (``signoff run``, every corner). Holding these nodes would take
 switches in series with the pair's drains, inside the first stage. That was not
 done, because the sweep below shows that the amplifier recovers from these
 errors within its budget.
@@ -78,9 +78,11 @@ errors within its budget.
 **Held-error limits.** The limits of the held-error rows come from the
 amplifier's own part of the wake, from AMP_EN rising to VOUT settled within
 1 mV, whose budget is 200 ns at tt and 250 ns at ss_cold (the wake-up budget of
-the architecture). ``make hold-sensitivity`` reruns the wake with a charge put
-on one held node over the last microsecond of sleep and prints each held error
-with ota_settle_us. Its results at ss_cold, the slowest corner, set the limits:
+the architecture). ``make hold-sensitivity`` reruns the wake, with the OTA as
+its extracted layout, with a charge put on one held node over the last
+microsecond of sleep, and prints each held error with ota_settle_us. Its
+results at ss_cold, where the amplifier is slowest of the three corners, set
+the limits:
 
 .. list-table::
    :header-rows: 1
@@ -90,32 +92,35 @@ with ota_settle_us. Its results at ss_cold, the slowest corner, set the limits:
      - amplifier's part
      - limit
    * - VBN_S
-     - +559 mV, +752 mV, -1095 mV
-     - 235 ns, 278 ns, 220 ns
+     - +554 mV, +746 mV, -1095 mV
+     - 238 ns, 280 ns, 212 ns
      - -600 to +500 mV
    * - mirror gate to source
-     - +1576 mV (tt +1280, ff_hot +939)
-     - 219 ns
-     - -900 to +900 mV
+     - +1215 mV (tt +1156, ff_hot +874)
+     - 226 ns
+     - -850 to +850 mV
    * - across Cc
-     - +273 mV, +365 mV, -287 mV (tt -592, ff_hot -840)
-     - 226 ns, 251 ns, 205 ns
+     - +228 mV, +344 mV, +386 mV, -283 mV (tt -533, ff_hot -754)
+     - 212 ns, 244 ns, 256 ns, 211 ns
      - -500 to +300 mV
 
 A negative VBN_S error is bounded by the line's discharge to VSSA, which the
 wake after reset already covers, and the hold switch restores the line in
 CONNECT before release. The mirror recovers through its own diode, and no error
 that the sweep could put on it moved the amplifier's part by more than 20 ns.
-Only positive errors of the mirror were produced, so the negative side of its
-limit is set to the same magnitude without a run behind it. The negative side
-of the Cc limit is shown at tt and ff_hot, and at ss_cold only to -287 mV. At
-tt no tested error took the amplifier's part above 172 ns.
+Only positive errors of the mirror were produced, even by a negative charge,
+so the negative side of its limit is set to the same magnitude without a run
+behind it. The negative side of the Cc limit is shown at tt and ff_hot, and at
+ss_cold only to -283 mV. At tt no tested error took the amplifier's part above
+181 ns. Note that the corner crossings put the amplifier's part at 237 to
+239 ns at ss_hot with the errors that sleep leaves there (doc/crossings.rst),
+so its margin to the 250 ns budget is smallest at that crossing.
 
 **Overshoot after release.** The release still kicks VOUT when the held
 nodes are far from their operating points. The wake after power-up reset,
-which starts with every island at its leakage balance, overshoots by 0.95 V at
+which starts with every island at its leakage balance, overshoots by 0.91 V at
 ff_hot on its way to 0.75 V, and the wake from a sleep entered at 1.2 V
-overshoots by 0.56 V at tt. Every wake still settles within 0.8 us. The
+overshoots by 0.53 V at ss_cold. Every wake still settles within 0.8 us. The
 overshoot is printed by the wake bench for every wake, and no row judges it.
 
 Reference and bias
@@ -153,9 +158,17 @@ wake bench read 3.45 us at ss_cold. The current-sensing start-up brought it to
 1.17 us.
 
 **Warm counts.** With the reference settled in 0.20 us at ss_cold, a BIAS state
-of 32 cycles only delayed the wake. The warm counts are now N1 = 16 and
-N2 = 48, which moves READY to 1.57 us and the settling to about 0.7 us at every
-corner, inside the 1 us stretch goal. The cold counts stay at 64 and 160.
+of 32 cycles only delayed the wake. The warm counts became N1 = 16 and
+N2 = 48, which moved READY to 1.57 us and the settling to about 0.7 us at every
+corner, inside the 1 us stretch goal.
+
+**Cold wake after reset.** The first sequencer kept a retention count and a
+cold flag, so a wake after reset waited 64 cycles before release and 160 before
+READY (5.07 us). The wake record showed that a discharged VBN_S reaches VBN_M
+through the hold switch in about 0.1 us at ss_cold and at ff_hot once the OTA is
+kept off. Every wake now has the same schedule, with CONNECT (hold switch closed,
+OTA off) from 8 to 16 cycles after PD is seen low, release at 16 and READY at
+48. The wake after reset settles within 0.73 us at every corner.
 
 Sizing data
 -----------
@@ -188,6 +201,50 @@ which fails the row, and says so on its error stream.
 .v and exits with status 0 when the build fails. The make rule links the
 wrapper under a .v name and checks that the library exists.
 
+**Clear at time zero.** With the clear on a falling edge of its inverse, the
+Verilator model behind d_cosim never saw an edge when PD started high, so its
+flops kept their initial values and BIAS_EN was high through the power-up
+reset. The flops now clear on the rising edge of ``clear``, which Verilator
+evaluates at time zero, and the wake bench shows BIAS_EN low until PD falls.
+
+**Clock gates lost in synthesis.** abc merged the PD clock gate into the latch
+gate's logic, and made 12 copies of the clear gate. Both clock gates are
+modules of their own, kept through abc and flattened only after mapping, and
+``opt_merge -share_all`` with the liberty read as cells joins the copies of the
+clear gate. ``flatten -noscopeinfo`` keeps $scopeinfo cells out of the netlist,
+and constants are tied straight to VSSA or VDDD because the tie cell leaves a
+pin open. scripts/seq_cells.py refuses a netlist in which CLK reaches more than
+one pin.
+
+**Supply bench tolerance.** With reltol = 1e-3 in the supply bench, the VDDD
+sleep current read 14.2 nA at ff_hot against 8.5 nA at 1e-4, because the
+averages are taken over current spikes at every CLK edge. The bench keeps the
+project's 1e-4 and takes about 9 minutes a corner.
+
+**Compensation fault moved to the hold block.** The first planted circuit fault
+shorted Rz in the OTA's schematic. Once the OTA has a layout the extracted
+netlist is simulated, so a schematic patch no longer reaches it. The planted
+circuit fault now drives the output switch's pfet from AMP_EN instead of
+AMP_EN_B, which leaves only the nfet on when awake. At ss_cold VOUT then
+settles in 3.5 us on its way to 1.2 V and the wake row fails.
+
 **Icarus unknown test.** In Icarus 13, ``$isunknown`` of a concatenation
 returns 1 even when every bit is known. The sequencer testbench tests a named
 vector.
+
+Layout
+------
+
+**Extraction costs crossover.** The extracted OTA core adds 338 fF of wiring,
+49 fF of it on X and 98 fF on OUT, of which 62.5 fF lies between the MIM plates
+in parallel with Cc (Magic extracts the kit's plate drawing so). The loop's
+crossover falls by about 7%, to 10.8 MHz at ss_cold and vcm 0.75 V, while the
+phase margin barely moves (58.5 deg at ff_hot and vcm 1.2 V).
+
+**Mirror wells.** M3 and M4 take their bulk from their own sources (SRC3 and
+SRC4), so the common-centroid mirror is drawn as three islands, each in its own
+n-well tied to its source, with shorted dummies at the island ends.
+
+**Rz model.** Magic extracts Rz as res_high_po_0p69, about 11.7 kohm at tt,
+where the schematic's generic res_high_po at W = 0.69 gives 11.4 kohm.
+

@@ -50,11 +50,12 @@ Findings on the plan
      - Footers under M5 and M7 but none under M8 cut the mirrored currents by
        about 35%, and GBW at ss_cold falls below 10 MHz.
      - serious
-     - M8 has its own footer (nfet_01v8 W=1 L=0.15), and the M5 and M7 footers
-       are 4 and 16 times it, at the same current density.
-     - unity_gain_bandwidth at ss_cold (13.7 MHz), active_current (64.0 uA at
-       tt) and the operating-point table (``make op``), where the tail reads
-       9.96 uA at tt.
+     - M8 has its own switch (nfet_01v8 W=1 L=0.15), and the M5 and M7
+       switches are 4 and 16 times it, at the same current density. Since
+       V6 all three sit in the drains.
+     - unity_gain_bandwidth at ss_cold (10.8 MHz on the extracted core),
+       active_current (60.0 uA at tt) and the operating-point table
+       (``make op``).
    * - R4
      - With CLK stopped a few edges after PD rises, a synchronous sleep entry
        never completes and VDDA stays near 60 uA.
@@ -62,27 +63,27 @@ Findings on the plan
      - A PD rise clears the sequencer's outputs asynchronously, and the hold
        block orders sleep entry from PD by gate delays: the amplifier turns
        off, then the hold switch opens, then the bias is removed.
-     - sleep_current from the supply bench with CLK stopped 20 ns after PD
-       rises (0.72 nA at ff_hot), ``make seq-smoke`` and ``make seq-tb`` (PD
-       rise with CLK stopped). The logic bench around the model is not built
-       yet and is listed as pending.
+     - the wake bench, which stops CLK just after the PD rise (entry rows and
+       held_vbn), ``make seq-smoke`` and ``make seq-tb`` (PD rise with CLK
+       stopped). The logic bench around the model is not built yet and is
+       listed as pending.
    * - R5
      - A 16-cycle BIAS state is shorter than the reference settling at
        ss_cold.
      - minor
-     - N1 was kept at 32 until the startup bench showed 0.20 us at ss_cold.
-       The warm counts are now N1 = 16 (0.5 us) and N2 = 48.
-     - startup_time (0.20 us at ss_cold) and wake at ss_cold (0.74 us), both
+     - The BIAS state was kept at 32 cycles until the startup bench showed
+       0.20 us at ss_cold. The counts are now 8 cycles of BIAS, 8 of CONNECT
+       and READY at 48.
+     - startup_time (0.20 us at ss_cold) and wake at ss_cold (0.76 us), both
        ``signoff run``.
    * - R6
      - A retention limit taken from a 2 mV droop would turn the 100 us wake
        into a cold one, which cannot meet READY by 2.5 us.
      - minor
-     - Droop budget of 150 mV, long-channel nfet_01v8 hold switch (W=1 L=2),
-       retention limit of 6400 cycles, cold flag cleared only at READY.
-     - wake at ff_hot (0.68 us, ``signoff run``) and ``make seq-tb``
-       (retention at RETAIN less and more 20 cycles). A scratch run at ff_hot
-       showed VBN_S 48 mV below its operating point after 85 us asleep.
+     - Droop budget of 150 mV and a long-channel nfet_01v8 hold switch
+       (W=1 L=2). The retention count and cold flag were later removed (M1),
+       since CONNECT restores even a discharged line before release.
+     - held_vbn at ff_hot (-77 mV after 100 us), wake at ff_hot (0.71 us).
    * - R7
      - The default reltol of 1e-3 cannot resolve 1 mV at 1.2 V.
      - minor
@@ -107,9 +108,9 @@ Findings on the plan
        release and VOUT overshoots.
      - minor
      - M3 and M4 are cut by matched headers and their gate is never pulled.
-       The gate is not held at ff_hot, where leakage through M2 and the tail
-       brings it to 0.06 V in 85 us (see the design notes).
-     - wake at every corner (``signoff run``).
+       The gate still drifts by leakage through the input pair, and its held
+       error is judged as in M3.
+     - wake and held_mirror at every corner (``signoff run``).
 
 Second review cases
 -------------------
@@ -129,17 +130,147 @@ Second review cases
        pin nor counted. A user who stops CLK freezes the count, and a long
        sleep is then taken as warm.
      - serious
-     - Not fixed yet. The held-level retention sense in the hold block and the
-       digital supply pin are still to come.
-     - Listed as retention_sleep in signoff/pending.
+     - Closed by M1 and M2 below. The sequencer keeps no state through sleep,
+       and its supply is the VDDD pin, counted in both current rows.
+     - wake and supply (``signoff run``), ``make seq-tb``.
    * - S2
      - A cold wake after reset keeps the hold switch open through BIAS, since
        release is the only control of both the switch and AMP_EN, so VBN_S
        starts at 0 V at release.
      - serious
-     - The sequencer has a precharge output, asserted only in the BIAS state
-       of a cold wake, and the hold block closes the hold switch on release
-       or precharge. AMP_EN still follows release alone.
-     - cold_ready_after_settle, a row of signoff/lumba.toml on the wake
-       bench's cold wake after reset (2.81 us at ss_cold, ``signoff run``),
-       and ``make seq-smoke`` (precharge in the cold BIAS state only).
+     - The precharge output is gone. Every wake has a CONNECT state, in which
+       the hold switch is closed while the OTA is still off, before release.
+     - cold_ready_after_settle on the wake after power-up reset (margin
+       0.74 us at ss_cold, ``signoff run``).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists and wake records, from the
+sequencer synthesized onto the kit's hd cells and from a leakage transient of
+one hd flop. Figures below are from ``signoff run signoff/lumba.toml``, with
+the OTA as its extracted layout and the other blocks as schematics, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The sequencer keeps a retention count and a cold flag through sleep,
+       so it needs CLK there, and the wake after reset waits 64 cycles before
+       release and 160 before READY (5.07 us).
+     - serious
+     - One schedule for every wake (BIAS, CONNECT, SETTLE, READY, counted from
+       PD seen low), no state kept through sleep. The wake bench stops CLK from
+       the PD rise to the PD fall.
+     - wake, ready_time, cold_ready_after_settle and reset_ready_after_settle
+       at every corner (settling 0.71 to 0.76 us, READY at 1.55 us), and
+       ``make seq-tb`` with CLK stopped and restarted at points through sleep.
+   * - M2
+     - The sleep current leaves out the sequencer, whose 33 flops and 140
+       cells leak on the order of the 100 nA limit.
+     - serious
+     - The sequencer has its own supply pin VDDD. The supply bench simulates
+       the netlist synthesized from the RTL onto the kit's hd cells (33 cells,
+       11 flops) as transistors, and both current rows count VDDA and VDDD.
+     - sleep_current (9.49 nA at ff_hot, of which VDDD 8.55 nA) and
+       active_current (60.0 uA at tt, of which VDDD 0.48 uA).
+   * - M3
+     - The hold network holds neither the load mirror gate nor Cc, because
+       the ADC's reset of VOUT pulls INN, X and the mirror with it, and the
+       footers kick VBN_S up 0.43 V at sleep entry.
+     - serious
+     - A transmission gate outside the loop cuts OUT from the VOUT pin in
+       sleep, and M5, M7 and M8 are switched in their drains. The mirror and
+       X still drift by leakage through the input pair. Their limits come
+       from the amplifier's settling budget after release (design notes).
+     - held_vbn, held_mirror and held_cc at every corner, for sleeps entered
+       at 0.75 V and at 1.2 V (worst -88, +527 and -265 mV), and
+       ``make hold-sensitivity``.
+   * - M4
+     - The release kicks VOUT far past its final value (1.78 V on the way to
+       0.75 V at ff_hot).
+     - minor
+     - The output switch keeps the load off OUT until release. The wake
+       bench prints the overshoot of every wake. The wake after reset still
+       overshoots by 0.91 V at ff_hot and the wake from 1.2 V by 0.53 V at
+       ss_cold, with settling inside 0.8 us. No row judges overshoot.
+     - wake (overshoot_mv, cold_overshoot_mv, reset_overshoot_mv printed).
+   * - M5
+     - The wake time is set by a wait, not by the amplifier.
+     - minor
+     - The counts follow the records: BIAS 8 cycles over a reference start-up
+       of 0.20 us at ss_cold, CONNECT 8 cycles over a line charge of about
+       0.1 us, and READY at 48 cycles. The amplifier's own part, from release
+       to settled, is printed.
+     - startup_time (0.20 us at ss_cold), startup_mismatch (0.19 us worst of
+       30 samples), wake (ota_settle_us 0.21 us at ss_cold).
+   * - V1
+     - The sequencer's leakage is a large share of the sleep limit.
+     - serious
+     - The sequencer is simulated as the kit's cell transistors, and the
+       supply bench prints the split between VDDA and VDDD.
+     - sleep_current (VDDA 0.94 nA and VDDD 8.55 nA at ff_hot).
+   * - V2
+     - A clock running through sleep into the flops costs microamperes.
+     - serious
+     - CLK passes one nand2 that the clear closes before it reaches any flop.
+       The supply bench keeps CLK running through sleep, and the wake bench
+       stops it.
+     - sleep_current with CLK running at 32 MHz, wake with CLK stopped, and
+       ``make seq-tb`` (no gated clock edge while PD is high).
+   * - V3
+     - A sequencer cut from VDDD in sleep would wake in an unknown state.
+     - serious
+     - Not applicable: VDDD is not gated, because the clock gate leaves the
+       ungated sequencer at 8.55 nA at ff_hot.
+     - sleep_current.
+   * - V4
+     - A switch in the compensation branch costs either phase margin or held
+       charge.
+     - serious
+     - The switch is outside the loop, in series with the ADC's 200 ohm, so
+       the loop needs no change to Rz. A wake awake at 1.2 V before its sleep
+       and the loop rows at vcm 0.9 V are added.
+     - wake_from_high (0.78 us at ss_cold), the held rows from 1.2 V,
+       unity_gain_bandwidth_mid and phase_margin_mid (10.98 MHz at ss_cold,
+       60.3 deg at ff_hot).
+   * - V5
+     - RST_N while awake gives no PD edge, and the hold switch opened before
+       AMP_EN fell.
+     - minor
+     - The hold block delays only the falling edges. The hold switch stays
+       closed until a delayed copy of the amplifier enable has fallen, and the
+       bias until a delayed copy of the hold switch gate has, whichever input
+       starts the entry. The wake bench asserts RST_N while awake.
+     - entry_hold_order and entry_bias_order over every sleep entry by PD or
+       RST_N (5.7 and 10.3 ns at ff_hot), reset_ready_after_settle.
+   * - V6
+     - A few nanoseconds of delay cannot keep the footers' kick off VBN_S.
+     - minor
+     - M5, M7 and M8 are switched in their drains.
+     - held_vbn (-55 to -77 mV after 100 us, from the droop alone).
+   * - V7
+     - With CLK running in READY the flops take about 15 uA.
+     - minor
+     - A latch clock gate stops the sequencer's clock in READY.
+     - active_current (VDDD 0.48 uA at tt), ``make seq-tb``.
+   * - V8
+     - The synthesized netlist has no clock or hold buffers, which the flow
+       adds.
+     - minor
+     - Open. The supply bench uses the Yosys netlist until the stock flow of
+       the sequencer exists.
+     - Listed as flow in signoff/pending.
+   * - V9
+     - The load mirror's gate-to-VDDA error shows the drift of its floating
+       sources.
+     - minor
+     - The held error of the mirror is its gate-to-source voltage.
+     - held_mirror.

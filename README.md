@@ -1,59 +1,90 @@
 # LUMBA
 
-LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 1 us, and asleep it draws well under 100 nA from VDDA. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source.
+LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 1 us, and asleep it draws well under 100 nA from VDDA and VDDD together. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source.
 
-The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. A hold network keeps the compensation capacitor and the tail and sink gate line at their operating charge through sleep, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer, clocked at 32 MHz, orders the wake-up and raises READY.
+The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. A hold network keeps the compensation capacitor and the tail and sink gate line at their operating charge through sleep, and cuts the OTA's output from the VOUT pin, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer on VDDD, clocked at 32 MHz, orders every wake-up with one schedule and raises READY. It keeps no state through sleep and needs no clock there.
 
 ```
   VDDA
-   +------------+  VBP  +------------+ VBN_M +-------------+ VBN_S +------------------+
-   | lumba_iref |------>| lumba_bias |------>| lumba_hold  |------>| lumba_ota        |--+--> VOUT
-   | beta mult. |       | footed M8  |       | hold switch |       | M1..M7, headers, |  |
-   | start-up   |       |            |       | drivers     |       | footers, Rz, Cc  |  |
-   +------------+       +------------+       +-------------+       +------------------+  |
-         ^ BIAS_EN            ^ BIAS_EN        ^  ^  ^  ^             ^ AMP_EN      INN <-+
-         +--------------------+----------------+  |  |  +-------------+         INP <-- VIN
-                                                  |  +-- PD
-   +------------------------+  bias_en release    |
-   | lumba_seq (SV)         |-- precharge --------+
-   +------------------------+  PD, CLK, RST_N in, READY out
+   +------------+  VBP  +------------+ VBN_M +--------------+ VBN_S +------------------+ OUT  +--------+
+   | lumba_iref |------>| lumba_bias |------>| lumba_hold   |------>| lumba_ota        |----->| output |--> VOUT
+   | beta mult. |       | M8, drain  |       | hold switch, |       | M1..M7, headers, |  |   | switch |
+   | start-up   |       | switch     |       | drivers      |       | drain switches,  |  |   | (hold) |
+   +------------+       +------------+       +--------------+       | Rz, Cc           |  |   +--------+
+         ^ BIAS_EN            ^ BIAS_EN        ^   ^   ^   ^        +------------------+  |
+         +--------------------+----------------+   |   |   |          ^ AMP_EN     INN <--+
+                                                   |   |   +-- PD     INP <-- VIN
+   +--------------------------+ bias_en, connect,  |   |
+   | lumba_seq (SV), on VDDD  |-- release ---------+---+
+   +--------------------------+ PD, CLK, RST_N in, READY out
 ```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA | supply | analog supply, 1.62 to 1.98 V |
+| VDDD | supply | the sequencer's supply, the chip's 1.8 V digital rail |
+| VSSA | supply | ground of both |
+| VIN | input | buffer input, 0.75 to 1.2 V |
+| VOUT | output | buffer output, into the ADC's 200 ohm switch and 2 pF |
+| PD | input | power-down, high asleep |
+| CLK | input | 32 MHz; may run or stop from the PD rise to the PD fall |
+| RST_N | input | reset, low active; asserted while awake it takes the macro to sleep |
+| READY | output | high once VOUT has settled, cleared by PD or RST_N |
 
 ## Results
 
-Every figure below is from the schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/lumba.toml` (its spec table in build/signoff/lumba/spec/table.md). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). No layout is drawn yet.
+Every figure below is from `signoff run signoff/lumba.toml`, whose spec table is in build/signoff/lumba/spec/table.md after the run. The OTA core is simulated as its extracted layout (capacitance only), and the reference, bias and hold blocks as schematics with junction areas and estimated wire loads. The supply bench simulates the sequencer as the kit's hd cell transistors. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), with VDDD equal to VDDA.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 68.3 dB | ss_cold, vcm 1.2 V | schematic, dcgain bench |
-| unity-gain bandwidth | at least 10 MHz | 13.7 MHz | ss_cold, vcm 0.75 V | schematic, loop bench |
-| phase margin | at least 55 deg | 61.0 deg | ff_hot, vcm 1.2 V | schematic, loop bench |
-| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.74 us | ss_cold | schematic, wake bench |
-| READY after PD release | at most 2.5 us | 1.57 us | every corner | schematic, wake bench |
-| READY less settling | at least 0 | 0.84 us | ss_cold | schematic, wake bench |
+| DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 71.9 dB | ff_hot, vcm 0.75 V | extracted core, dcgain bench |
+| unity-gain bandwidth, vcm 0.75 to 1.2 V | at least 10 MHz | 10.8 MHz | ss_cold, vcm 0.75 V | extracted core, loop bench |
+| phase margin, vcm 0.75 to 1.2 V | at least 55 deg | 58.5 deg | ff_hot, vcm 1.2 V | extracted core, loop bench |
+| unity-gain bandwidth and phase margin at vcm 0.9 V | at least 10 MHz, 55 deg | 11.0 MHz, 60.3 deg | ss_cold, ff_hot | extracted core, loop bench |
+| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.76 us | ss_cold | extracted core, wake bench |
+| READY after PD release | at most 2.5 us | 1.55 us | every corner | extracted core, wake bench |
+| READY less settling | at least 0 | 0.79 us | ss_cold | extracted core, wake bench |
+| READY less settling, wake after power-up reset | at least 0 | 0.74 us | ss_cold | extracted core, wake bench |
+| READY less settling, wake after RST_N while awake | at least 0 | 0.78 us | ss_cold | extracted core, wake bench |
+| wake-up from a sleep entered at 1.2 V, to 0.75 V | at most 2 us | 0.78 us | ss_cold | extracted core, wake bench |
+| held error of VBN_S at PD release | -600 to +500 mV | -88 mV | ff_hot, from 1.2 V | extracted core, wake bench |
+| held error of the load mirror's VGS | -850 to +850 mV | +527 mV | tt | extracted core, wake bench |
+| held error across Cc | -500 to +300 mV | -265 mV | ff_hot | extracted core, wake bench |
+| sleep-entry order, hold switch after AMP_EN, bias after hold switch | at least 0 | 5.7 ns, 10.3 ns | ff_hot | extracted core, wake bench |
 | reference start-up to 1% | at most 1 us | 0.20 us | ss_cold | schematic, startup bench |
+| reference start-up, 30 mismatch samples | at most 1 us | 0.19 us | tt | schematic, startup bench |
 | reference after a 100 us supply ramp | 0.99 to 1.01 | 1.000 | every corner | schematic, startup bench |
-| sleep current | at most 100 nA | 0.72 nA | ff_hot | schematic, supply bench |
-| active current | at most 160 uA | 64.0 uA | tt | schematic, supply bench |
-| offset sigma, 30 mismatch samples | at most 3 mV | 1.48 mV | tt | schematic, offset bench |
-| wake-up, stretch | at most 1 us | 0.74 us | ss_cold | schematic, wake bench |
-| input noise at 100 kHz, stretch | at most 40 nV/rtHz | 24.4 nV/rtHz | ff_hot | schematic, noise bench (.noise estimate) |
-| READY less settling, cold wake after reset | at least 0 | 2.81 us | ss_cold | schematic, wake bench |
+| sleep current, VDDA and VDDD, CLK running | at most 100 nA | 9.5 nA (VDDA 0.9, VDDD 8.5) | ff_hot | extracted core, supply bench |
+| active current, VDDA and VDDD | at most 160 uA | 60.0 uA (VDDA 59.5, VDDD 0.5) | tt | extracted core, supply bench |
+| offset sigma, 30 mismatch samples | at most 3 mV | 0.95 mV | tt | extracted core, offset bench |
+| wake-up, stretch | at most 1 us | 0.76 us | ss_cold | extracted core, wake bench |
+| input noise at 100 kHz, stretch | at most 40 nV/rtHz | 24.4 nV/rtHz | ff_hot | extracted core, noise bench (.noise estimate) |
 
-The real-number model, the sequencer's own bench and flow, the layout and the datasheet are not built yet. signoff/pending lists them with every row that they leave open.
+The OTA core alone is judged by `signoff run signoff/lumba_ota.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Magic and netgen, and a phase margin of at least 55 deg in its own unity-gain bench on the extracted netlist (59.8 deg at ff_hot). Its area is 2926 um2. The specification asks for the offset from a schematic mismatch run: `signoff sim signoff/lumba.toml offset --corner tt --schematic` gives a sigma of 1.28 mV over the same 30 seeds, against 0.95 mV with the extracted core that `signoff run` simulates.
+
+The real-number model, the sequencer's own bench and flow and the datasheet are not built yet. signoff/pending lists them with every row that they leave open.
 
 ## Use
 
 Two commands do all of the set-up and work from a fresh clone:
 
-    make          # builds the sequencer for d_cosim and runs the whole-circuit wake-up at tt
+    make          # builds the sequencer for d_cosim and the OTA layout, then runs the whole-circuit wake-up at tt
     make test     # the project's own tests, then signoff run on each configuration in signoff/
 
-`make op` writes the operating-point table (doc/op_table.rst) from runs at tt and ss_cold. `make unit` runs only the measurement and script tests.
+| target | what it does |
+|---|---|
+| `make layout` | draws the OTA core into build/layout/lumba_ota.gds (`make layout-png` redraws doc/lumba_ota_layout.png) |
+| `make seq`, `make seq-cells` | the sequencer's d_cosim library and its netlist on the kit's hd cells, in build/seq |
+| `make unit` | the measurement and script tests |
+| `make op` | the operating-point table (doc/op_table.rst) from runs at tt and ss_cold |
+| `make crossings` | each block's bench at the corner crossings, recorded in doc/crossings.rst |
+| `make hold-sensitivity` | the wake with charge put on each held node, for the held-error limits |
 
 ## Tools
 
-The project needs ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification at each corner and ends in one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+The project needs ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys with read_slang, KLayout's Python module (in $PYTHON_EXE), Magic and Netgen (run by signoff), Python 3 with NumPy, the SKY130 kit in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification at each corner and ends in one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ## Documents
 
@@ -63,3 +94,5 @@ The project needs ngspice (with d_cosim and vlnggen), Verilator, Icarus Verilog,
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
 | doc/sizing.rst | ACM parameters of the signal-path devices |
 | doc/op_table.rst | operating points at tt and ss_cold (generated) |
+| doc/crossings.rst | the one-off run at the corner crossings, misses included |
+| doc/lumba_ota_layout.png | the OTA core layout (generated by layout/lumba_ota.py) |
