@@ -36,8 +36,8 @@ Findings on the plan
        ss_cold, and the phase margin falls below zero near 0.9 V.
      - serious
      - No switch in the compensation branch. Cc and Rz stay connected, and Cc
-       is isolated in sleep by the M3, M4 and M6 headers and the M5 and M7
-       footers.
+       is isolated in sleep by the M3, M4 and M6 headers, the M5 and M7 drain
+       switches and, since M3 below, the output switch outside the loop.
      - unity_gain_bandwidth and phase_margin at vcm 0.75, 0.975 and 1.2 V at
        every corner (``signoff run``). A one-off run of the loop and dcgain
        benches at four crossings (ff at 1.62 V and 85 C with R and C low, ss
