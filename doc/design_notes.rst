@@ -216,8 +216,8 @@ and constants are tied straight to VSSA or VDDD because the tie cell leaves a
 pin open. scripts/seq_cells.py refuses a netlist in which CLK reaches more than
 one pin.
 
-**Supply bench tolerance.** With reltol = 1e-3 in the supply bench, the VDDD
-sleep current read 14.2 nA at ff_hot against 8.5 nA at 1e-4, because the
+**Supply bench tolerance.** With reltol = 1e-3 in a scratch copy of the supply
+bench, the VDDD sleep current read 14.2 nA at ff_hot against 8.5 nA at 1e-4, because the
 averages are taken over current spikes at every CLK edge. The bench keeps the
 project's 1e-4 and takes about 9 minutes a corner.
 
@@ -225,8 +225,9 @@ project's 1e-4 and takes about 9 minutes a corner.
 shorted Rz in the OTA's schematic. Once the OTA has a layout the extracted
 netlist is simulated, so a schematic patch no longer reaches it. The planted
 circuit fault now drives the output switch's pfet from AMP_EN instead of
-AMP_EN_B, which leaves only the nfet on when awake. At ss_cold VOUT then
-settles in 3.5 us on its way to 1.2 V and the wake row fails.
+AMP_EN_B, which leaves only the nfet on when awake. In a scratch run of the
+patched copy at ss_cold, VOUT settled in 3.5 us on its way to 1.2 V, and
+``signoff run`` reports the fault caught by the wake row.
 
 **Icarus unknown test.** In Icarus 13, ``$isunknown`` of a concatenation
 returns 1 even when every bit is known. The sequencer testbench tests a named
@@ -239,7 +240,7 @@ Layout
 49 fF of it on X and 98 fF on OUT, of which 62.5 fF lies between the MIM plates
 in parallel with Cc (Magic extracts the kit's plate drawing so). The loop's
 crossover falls by about 7%, to 10.8 MHz at ss_cold and vcm 0.75 V, while the
-phase margin barely moves (58.5 deg at ff_hot and vcm 1.2 V).
+phase margin barely moves (58.5 deg at ff_hot and vcm 1.2 V, ``signoff run``).
 
 **Mirror wells.** M3 and M4 take their bulk from their own sources (SRC3 and
 SRC4), so the common-centroid mirror is drawn as three islands, each in its own

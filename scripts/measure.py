@@ -61,11 +61,9 @@ def _series(x, y):
 
 def _window(t, v, start):
     """Samples from start on, with the interpolated value at start first."""
-    if not t[0] <= start <= t[-1]:
-        raise ValueError(f"start {start:g} lies outside the record [{t[0]:g}, {t[-1]:g}]")
-    after = t > start
-    return (np.concatenate(([start], t[after])),
-            np.concatenate(([np.interp(start, t, v)], v[after])))
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start:g} lies outside the record [{t[0]:g}, {t[-1]:g})")
+    return segment(t, v, start, t[-1])
 
 
 def settle_time(t, v, start, band, final=None):
@@ -114,16 +112,7 @@ def crossing_time(t, v, level, start=None, rising=True):
 
 def average(t, v, t0, t1):
     """Time average of v over [t0, t1] by the trapezoid rule."""
-    t, v = _series(t, v)
-    v = v.astype(float)
-    if not t1 > t0:
-        raise ValueError("the window must end after it starts")
-    if t0 < t[0] or t1 > t[-1]:
-        raise ValueError(f"window [{t0:g}, {t1:g}] lies outside the record [{t[0]:g}, {t[-1]:g}]")
-
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    times, values = segment(t, v, t0, t1)
     area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return float(area / (t1 - t0))
 

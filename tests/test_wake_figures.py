@@ -230,23 +230,17 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(figures["ready_margin_us"], 1.3 - 1.2 - 0.1 * math.log(1200), delta=0.002)
         self.assertLess(figures["ready_margin_us"], -0.5)
 
-    def test_output_still_moving_reads_as_the_whole_window(self):
-        data = record()
-        late = (data["time"] > 113.8 * US) & (data["time"] <= 114 * US)
-        data["v(vout)"] = data["v(vout)"] + np.where(late, 0.01, 0.0)
-        with contextlib.redirect_stderr(io.StringIO()) as notes:
-            figures = wake_figures(data, reset=True)
-        self.assertAlmostEqual(figures["settle_us"], 3.5, delta=0.002)
-        self.assertIn("not settled", notes.getvalue())
-
-    def test_late_excursion_reads_as_the_whole_window(self):
-        data = record()
-        late = (data["time"] > 113.75 * US) & (data["time"] < 113.77 * US)
-        data["v(vout)"] = data["v(vout)"] + np.where(late, 0.01, 0.0)
-        with contextlib.redirect_stderr(io.StringIO()) as notes:
-            figures = wake_figures(data, reset=True)
-        self.assertAlmostEqual(figures["settle_us"], 3.5, delta=0.002)
-        self.assertIn("not settled", notes.getvalue())
+    def test_late_movement_reads_as_the_whole_window(self):
+        # an output still moving at the window's end, and a short excursion just before it
+        for name, start, stop in [("moving", 113.8 * US, 114.0001 * US), ("excursion", 113.75 * US, 113.77 * US)]:
+            with self.subTest(name):
+                data = record()
+                late = (data["time"] > start) & (data["time"] < stop)
+                data["v(vout)"] = data["v(vout)"] + np.where(late, 0.01, 0.0)
+                with contextlib.redirect_stderr(io.StringIO()) as notes:
+                    figures = wake_figures(data, reset=True)
+                self.assertAlmostEqual(figures["settle_us"], 3.5, delta=0.002)
+                self.assertIn("not settled", notes.getvalue())
 
     def test_repeated_time_keeps_the_last_sample(self):
         data = record()

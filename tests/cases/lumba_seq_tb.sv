@@ -136,6 +136,7 @@ module lumba_seq_tb;
   // edges after the pd fall that reach each state, with the pd fall in a low phase
   int into_state [5] = '{1, 2 + 2, 2 + N0 + 2, 2 + N1 + 2, 2 + N2 + 5};
   string state_name [5] = '{"SYNC", "BIAS", "CONNECT", "SETTLE", "READY"};
+  string levels [2] = '{"low", "high"};
 
   initial begin
     // reset, asserted after time zero so that the flops see the edge
@@ -218,27 +219,19 @@ module lumba_seq_tb;
     to_low();
     wake("CLK restarted before the pd fall");
 
-    // CLK stopped low, restarted after the pd fall
-    to_low();
-    sleep("READY, CLK to stop low");
-    #1;
-    clk_run = 1'b0;
-    #2_000;
-    wake("pd fall with CLK stopped low", 0);
-    #500;
-    clk_run = 1'b1;
-    schedule("CLK restarted low after the pd fall", Full);
-
-    // CLK stopped high, restarted after the pd fall
-    to_high();
-    sleep("READY, CLK to stop high");
-    #1;
-    clk_run = 1'b0;
-    #2_000;
-    wake("pd fall with CLK stopped high", 0);
-    #500;
-    clk_run = 1'b1;
-    schedule("CLK restarted high after the pd fall", Full);
+    // CLK stopped low, then high, restarted after the pd fall
+    foreach (levels[i]) begin
+      if (levels[i] == "low") to_low();
+      else to_high();
+      sleep($sformatf("READY, CLK to stop %s", levels[i]));
+      #1;
+      clk_run = 1'b0;
+      #2_000;
+      wake($sformatf("pd fall with CLK stopped %s", levels[i]), 0);
+      #500;
+      clk_run = 1'b1;
+      schedule($sformatf("CLK restarted %s after the pd fall", levels[i]), Full);
+    end
 
     // CLK stopped for a long sleep, in the middle of a wake
     to_low();
