@@ -34,5 +34,10 @@ meas ac phase find loop_deg at=ugb
 let ugb_mhz = ugb/1e6
 let pm_deg = 180 + phase
 print ugb_mhz pm_deg
+
+* loop response for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg
 .endc
 .end

@@ -208,13 +208,28 @@ reset. The flops now clear on the rising edge of ``clear``, which Verilator
 evaluates at time zero, and the wake bench shows BIAS_EN low until PD falls.
 
 **Clock gates lost in synthesis.** abc merged the PD clock gate into the latch
-gate's logic, and made 12 copies of the clear gate. Both clock gates are
-modules of their own, kept through abc and flattened only after mapping, and
-``opt_merge -share_all`` with the liberty read as cells joins the copies of the
-clear gate. ``flatten -noscopeinfo`` keeps $scopeinfo cells out of the netlist,
-and constants are tied straight to VSSA or VDDD because the tie cell leaves a
-pin open. scripts/seq_cells.py refuses a netlist in which CLK reaches more than
-one pin.
+gate's logic, and made 12 copies of the clear gate, when the design was
+flattened before mapping. Both clock gates are modules of their own, and the
+flow keeps every module through synthesis (SYNTH_HIERARCHICAL), so that abc
+maps each gate alone. slang renames the gate modules after their instances,
+which SYNTH_KEEP_MODULES cannot name from make. scripts/seq_cells.py refuses a
+netlist in which CLK reaches more than one pin.
+
+**Clock tree ahead of the latch.** In the first flow run the tree builder
+buffered the nand's output to the clock stop latch and delayed it to match the
+flops, with eight clkbuf_8 in all and a dummy load, and four hold buffers were
+added. The net clk_on_n is now skipped by CTS, the tree takes only clkbuf_1
+and clkbuf_2 with no dummy load, and with a hold uncertainty of 0.05 ns no hold
+buffer remains. The routed netlist has 58 logic cells (three clkbuf_2 after the
+nor, seven port buffers and one tie cell among them), 16 tap and 158 fill
+cells.
+
+**Routed netlist in the supply bench.** With the flow's routed netlist in
+place of the Yosys netlist, the sleep current at ff_hot rose from 9.5 nA to
+11.6 nA (VDDA 0.94 nA, VDDD 10.7 nA), all of it in the added buffers and the
+tie cell, and the active current at tt stayed at 60.0 uA (VDDD 0.48 uA), in
+``signoff sim signoff/lumba.toml supply`` at each corner. The bench now takes
+11 to 13 minutes a corner.
 
 **Supply bench tolerance.** With reltol = 1e-3 in a scratch copy of the supply
 bench, the VDDD sleep current read 14.2 nA at ff_hot against 8.5 nA at 1e-4, because the
@@ -249,3 +264,36 @@ n-well tied to its source, with shorted dummies at the island ends.
 **Rz model.** Magic extracts Rz as res_high_po_0p69, about 11.7 kohm at tt,
 where the schematic's generic res_high_po at W = 0.69 gives 11.4 kohm.
 
+
+Model
+-----
+
+**Line charged on every wake.** The first model charged the tail and sink line
+from 0 V on every wake. At ss_cold the line takes 322 ns to come within 1% of
+VBN_M, longer than the 250 ns of CONNECT, so the model held its output off for
+65 ns after RELEASE. In the circuit the line keeps its charge through sleep
+(held_vbn), and so does the model now. Only the first wake after power-up
+waits for the line.
+
+**No clear in the model testbench.** The model testbench started with PD high
+and RST_N low as initial values, so the sequencer's flops saw no clear edge and
+CONNECT and RELEASE stayed unknown through the first wake. Both are asserted
+just after time zero, and the testbench reports any unknown sequencer output.
+
+**Release transient not modelled.** In the circuit VOUT rises from 0 V to
+1.2 V in about 40 ns after RELEASE at tt, because the held charge on Cc drives
+M6 far harder than the awake slew of 6.2 V/us (Itail over Cc) that the slew
+block run gives. The last millivolt is then set by the kick of about 60 mV on
+VBN_S at release, which the hold switch restores in about 150 ns. The model
+has a slew-limited single pole and neither of these effects, so it rises too
+slowly and settles too early, and at tt the two errors largely cancel. The
+model bench gives a wake error of 7.7% at tt, 2.8% at ff_hot and 16.6% at
+ss_cold (``signoff sim signoff/lumba.toml model --corner CORNER``). The
+model_wake row is judged at tt only, where the specification sets it. A
+release charge share and a line kick with its recovery time would be two more
+parameters with block runs of their own, and were not added.
+
+**Offset at a plain corner.** With no mismatch the model bench's offset is the
+systematic offset of the circuit, about -0.07 mV at every corner. A top-level
+simulation that needs a random offset must set VOS_MV from the offset sigma of
+the datasheet.

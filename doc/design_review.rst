@@ -64,9 +64,8 @@ Findings on the plan
        block orders sleep entry from PD by gate delays: the amplifier turns
        off, then the hold switch opens, then the bias is removed.
      - the wake bench, which stops CLK just after the PD rise (entry rows and
-       held_vbn), ``make seq-smoke`` and ``make seq-tb`` (PD rise with CLK
-       stopped). The logic bench around the model is not built yet and is
-       listed as pending.
+       held_vbn), ``make seq-smoke`` and the logic bench around the model (logic_bench,
+       PD rise in every state with CLK stopped).
    * - R5
      - A 16-cycle BIAS state is shorter than the reference settling at
        ss_cold.
@@ -132,7 +131,7 @@ Second review cases
      - serious
      - Closed by M1 and M2 below. The sequencer keeps no state through sleep,
        and its supply is the VDDD pin, counted in both current rows.
-     - wake and supply (``signoff run``), ``make seq-tb``.
+     - wake and supply (``signoff run``), the logic bench (logic_bench).
    * - S2
      - A cold wake after reset keeps the hold switch open through BIAS, since
        release is the only control of both the switch and AMP_EN, so VBN_S
@@ -171,7 +170,7 @@ another run is named.
        the PD rise to the PD fall.
      - wake, ready_time, cold_ready_after_settle and reset_ready_after_settle
        at every corner (settling 0.71 to 0.76 us, READY at 1.55 us), and
-       ``make seq-tb`` with CLK stopped and restarted at points through sleep.
+       the logic bench (logic_bench) with CLK stopped and restarted at points through sleep.
    * - M2
      - The sleep current leaves out the sequencer, whose 33 flops and 140
        cells leak on the order of the 100 nA limit.
@@ -224,7 +223,7 @@ another run is named.
        The supply bench keeps CLK running through sleep, and the wake bench
        stops it.
      - sleep_current with CLK running at 32 MHz, wake with CLK stopped, and
-       ``make seq-tb`` (no gated clock edge while PD is high).
+       the logic bench (logic_bench, no gated clock edge while PD is high).
    * - V3
      - A sequencer cut from VDDD in sleep would wake in an unknown state.
      - serious
@@ -260,14 +259,15 @@ another run is named.
      - With CLK running in READY the flops take about 15 uA.
      - minor
      - A latch clock gate stops the sequencer's clock in READY.
-     - active_current (VDDD 0.48 uA at tt), ``make seq-tb``.
+     - active_current (VDDD 0.48 uA at tt), the logic bench (logic_bench).
    * - V8
      - The synthesized netlist has no clock or hold buffers, which the flow
        adds.
      - minor
-     - Open. The supply bench uses the Yosys netlist until the stock flow of
-       the sequencer exists.
-     - Listed as flow in signoff/pending.
+     - The supply bench simulates the flow's routed netlist, with its clock
+       tree, port buffers, tie, tap and fill cells, as the kit's cell
+       transistors on VDDD.
+     - sleep_current on the routed netlist (11.6 nA at ff_hot, VDDD 10.7 nA).
    * - V9
      - The load mirror's gate-to-VDDA error shows the drift of its floating
        sources.

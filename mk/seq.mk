@@ -6,11 +6,10 @@ SEQ_SMOKE    := tests/cases/seq_cosim_smoke.sp
 SEQ_JOBS     ?= 2
 
 SEQ_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQ_LIBERTY  := $(SEQ_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_BOXES    := $(SEQ_HD)/verilog/sky130_fd_sc_hd__blackbox.v
 SEQ_KIT      := $(SEQ_HD)/spice/sky130_fd_sc_hd.spice
-SEQ_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_*
 
-.PHONY: seq seq-lint seq-tb seq-smoke seq-cells
+.PHONY: seq seq-lint seq-smoke seq-cells
 
 seq: $(SEQ_SO)
 
@@ -20,12 +19,6 @@ seq-lint:
 	verilator --lint-only -Wall --top-module lumba_seq_cosim $(SEQ_RTL)
 	mkdir -p $(SEQ_DIR)
 	yosys -q -l $(SEQ_DIR)/yosys.log -p "read_slang rtl/lumba_seq.sv; synth -top lumba_seq"
-
-seq-tb:
-	mkdir -p $(SEQ_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_DIR)/lumba_seq_tb.vvp rtl/lumba_seq.sv tests/cases/lumba_seq_tb.sv
-	vvp -n $(SEQ_DIR)/lumba_seq_tb.vvp | tee $(SEQ_DIR)/tb.log
-	@grep -q '^failures = 0$$' $(SEQ_DIR)/tb.log
 
 # vlnggen builds in its working directory and names the library after the
 # first .v argument, so it runs in a scratch folder on a .v link to the wrapper
@@ -39,22 +32,18 @@ $(SEQ_SO): $(SEQ_RTL) mk/seq.mk
 	@test -f $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so || { tail -n 30 $(SEQ_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv $(SEQ_DIR)/vlnggen/lumba_seq_cosim.so $@
 
-# The clock gates are modules of their own, so slang keeps the hierarchy for
-# abc to map each alone, and the design is flattened only after mapping. The
-# liberty is also read as cells, so that opt_merge -share_all knows their
-# outputs and merges the copies of the clear gate that abc makes.
-$(SEQ_CELLS): rtl/lumba_seq.sv scripts/seq_cells.py mk/seq.mk
-	@test -f $(SEQ_LIBERTY) || { echo "no liberty at $(SEQ_LIBERTY)"; exit 1; }
+# The flow's routed netlist (a prerequisite named in mk/flow.mk) is read onto
+# the kit's cell boxes, since the liberty has no tap or fill cells and the
+# boxes give the direction of a pin that the flow leaves open.
+$(SEQ_CELLS): scripts/seq_cells.py mk/seq.mk
+	@test -f $(SEQ_BOXES) || { echo "no cell boxes at $(SEQ_BOXES)"; exit 1; }
 	@test -f $(SEQ_KIT) || { echo "no cell netlist at $(SEQ_KIT)"; exit 1; }
+	@test -f $(FLOW_NETLIST) || { echo "no flow netlist at $(FLOW_NETLIST)"; exit 1; }
 	mkdir -p $(SEQ_DIR)
 	rm -f $@ $(SEQ_DIR)/lumba_seq_cells.json
-	yosys -q -l $(SEQ_DIR)/cells.log -p "read_liberty -lib $(SEQ_LIBERTY); \
-	  read_slang --best-effort-hierarchy rtl/lumba_seq.sv; \
-	  synth -top lumba_seq; \
-	  dfflibmap $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY); opt_merge; \
-	  abc $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY); \
-	  flatten -noscopeinfo; opt_merge -share_all; opt_clean; \
-	  tee -q -o $(SEQ_DIR)/cells.stat stat -liberty $(SEQ_LIBERTY); \
+	yosys -q -l $(SEQ_DIR)/cells.log -p "read_verilog -lib $(SEQ_BOXES); \
+	  read_verilog $(FLOW_NETLIST); \
+	  hierarchy -check -purge_lib -top lumba_seq; \
 	  write_json $(SEQ_DIR)/lumba_seq_cells.json"
 	python3 scripts/seq_cells.py $(SEQ_DIR)/lumba_seq_cells.json $(SEQ_KIT) $@
 

@@ -26,3 +26,14 @@ X1 Q a_1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
 X0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+XR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
+
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ends
+
+.subckt sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ends

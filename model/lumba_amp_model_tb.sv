@@ -1,0 +1,152 @@
+`timescale 1ns / 1ps
+
+module lumba_amp_model_tb #(
+  parameter int  N0 = 8,
+  parameter int  N1 = 16,
+  parameter int  N2 = 48,
+
+  // The model bench passes every figure of its block runs, so these defaults,
+  // the model's own, only stand when the testbench is run alone.
+  parameter real T_REF_NS       = 114.2,
+  parameter real T_LINE_NS      = 260.1,
+  parameter real T_SWITCH_NS    = 3.75,
+  parameter real SLEW_RISE_V_US = 6.17,
+  parameter real SLEW_FALL_V_US = 6.25,
+  parameter real F_C_MHZ        = 14.18,
+  parameter real VOS_MV         = -0.068,
+  parameter real STEP_NS        = 0.25,
+
+  parameter real VDDD           = 1.8,
+  parameter real VHOLD          = 0.75,
+  parameter real VWAKE          = 1.2,
+  parameter real RECORD_FROM_NS = 110000.0,
+  parameter real STOP_NS        = 117000.0
+);
+
+  localparam real Period = 31.25;
+
+  real  vin = VHOLD;
+  real  vload = 0.0;
+  real  held = 0.0;
+  logic load_reset = 1'b0;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic pd = 1'b0;
+  real  vout;
+  logic ready;
+  logic [3:0] outputs;
+  int   record;
+
+  lumba_amp_model #(
+    .N0(N0), .N1(N1), .N2(N2),
+    .T_REF_NS(T_REF_NS), .T_LINE_NS(T_LINE_NS), .T_SWITCH_NS(T_SWITCH_NS),
+    .SLEW_RISE_V_US(SLEW_RISE_V_US), .SLEW_FALL_V_US(SLEW_FALL_V_US),
+    .F_C_MHZ(F_C_MHZ), .VOS_MV(VOS_MV), .STEP_NS(STEP_NS)
+  ) dut (.*);
+
+  task automatic at(input real time_ns);
+    #(time_ns - $realtime);
+  endtask
+
+  // the transistor wake bench's sources, at the midpoints of their edges
+
+  // clock, stopped from just after the sleep entry to just after the wake
+  initial begin
+    at(10.05);
+    repeat (337) begin
+      clk = 1'b1;
+      #(Period / 2);
+      clk = 1'b0;
+      #(Period / 2);
+    end
+    at(110520.05);
+    forever begin
+      clk = 1'b1;
+      #(Period / 2);
+      clk = 1'b0;
+      #(Period / 2);
+    end
+  end
+
+  // reset at power-up and again while awake
+  // The sequencer's flops clear on an edge, so reset and PD are asserted just
+  // after time zero rather than by their initial values.
+  initial begin
+    at(0.001);
+    rst_n = 1'b0;
+    at(200.5);
+    rst_n = 1'b1;
+    at(114000.5);
+    rst_n = 1'b0;
+    at(114500.5);
+    rst_n = 1'b1;
+  end
+
+  // power-down
+  initial begin
+    at(0.001);
+    pd = 1'b1;
+    at(500.5);
+    pd = 1'b0;
+    at(10500.5);
+    pd = 1'b1;
+    at(110500.5);
+    pd = 1'b0;
+  end
+
+  // input, stepped in sleep and back during the reset
+  initial begin
+    at(20005.0);
+    vin = VWAKE;
+    at(114205.0);
+    vin = VHOLD;
+  end
+
+  // adc sampling load
+  // Its reset pulls the pin to 0 V in sleep. Otherwise the pin keeps the
+  // charge that the buffer last left on it.
+  initial begin
+    at(30000.5);
+    load_reset = 1'b1;
+    at(110000.5);
+    load_reset = 1'b0;
+  end
+
+  always @(vout) held = vout;
+  always @(load_reset or held) vload = load_reset ? 0.0 : held;
+
+  // sequencer outputs known once reset is asserted
+  // Icarus reports a concatenation as unknown in $isunknown, so a vector is tested.
+  assign outputs = {ready, dut.release_hold, dut.connect, dut.bias_en};
+
+  initial begin
+    at(1.0);
+    forever begin
+      if ($isunknown(outputs)) $error("unknown sequencer output at %0t", $realtime);
+      @(outputs);
+    end
+  end
+
+  // An unknown level is written as x, which the reader of the record rejects.
+  function automatic string level(input logic value);
+    if (value === 1'b1) return $sformatf("%.3f", VDDD);
+    if (value === 1'b0) return "0.000";
+    return "x";
+  endfunction
+
+  // record, half a step after each model update, in the layout of ngspice's wrdata
+  initial begin
+    record = $fopen("model.txt", "w");
+    if (record == 0) $fatal(1, "cannot open model.txt");
+    $fdisplay(record, "time v(vout) v(pd) v(rst_n) v(ready)");
+    at(RECORD_FROM_NS + STEP_NS / 2);
+    while ($realtime < STOP_NS) begin
+      $fdisplay(record, "%.12e %.9e %s %s %s", $realtime * 1.0e-9, vout,
+                level(pd), level(rst_n), level(ready));
+      #(STEP_NS);
+    end
+    $fclose(record);
+    $finish;
+  end
+
+endmodule

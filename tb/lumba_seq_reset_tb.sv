@@ -1,0 +1,123 @@
+`timescale 1ns / 1ps
+
+module lumba_seq_reset_tb;
+
+  localparam real Period = 31.25;
+
+  logic clk = 1'bx;
+  logic clk_run = 1'b0;
+  logic rst_n = 1'bx;
+  logic pd = 1'bx;
+  logic ready;
+  real  vin;
+  real  vload = 0.0;
+  real  vout;
+  real  unknown_level;
+
+  // outputs ever seen unknown since reset: bias_en, connect, release_hold,
+  // the sequencer's ready, the model's READY and VOUT
+  string output_name [6] = '{"bias_en", "connect", "release_hold", "seq.ready", "READY", "VOUT"};
+  bit    seen_unknown [6] = '{0, 0, 0, 0, 0, 0};
+  bit    watching = 1'b0;
+  int    unknown_outputs = 0;
+  int    samples = 0;
+
+  lumba_amp_model dut (
+    .vin   (vin),
+    .vload (vload),
+    .clk   (clk),
+    .rst_n (rst_n),
+    .pd    (pd),
+    .vout  (vout),
+    .ready (ready)
+  );
+
+  always #(Period / 2) if (clk_run) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+
+  function automatic bit finite(input real value);
+    return value == value && value - value == 0.0;
+  endfunction
+
+  task automatic sample(input string when);
+    bit unknown [6];
+
+    unknown[0] = $isunknown(dut.bias_en);
+    unknown[1] = $isunknown(dut.connect);
+    unknown[2] = $isunknown(dut.release_hold);
+    unknown[3] = $isunknown(dut.seq.ready);
+    unknown[4] = $isunknown(ready);
+    unknown[5] = !finite(vout);
+    samples++;
+    foreach (unknown[i]) begin
+      if (unknown[i] && !seen_unknown[i])
+        $display("UNKNOWN %s %s at %0t", output_name[i], when, $realtime);
+      if (unknown[i]) seen_unknown[i] = 1'b1;
+    end
+  endtask
+
+  // every change of an output after the reset edge
+  always @(dut.bias_en or dut.connect or dut.release_hold or dut.seq.ready or ready or vout)
+    if (watching) sample("on a change");
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+
+    // VIN is free while the output switch is open, so it starts as NaN
+    unknown_level = 0.0 / 0.0;
+    vin = unknown_level;
+
+    // reset after time zero, with CLK and PD unknown
+    #1;
+    rst_n = 1'b0;
+    #0.01;
+    watching = 1'b1;
+    sample("in reset, CLK and PD unknown");
+    #100;
+    sample("in reset, CLK and PD unknown");
+
+    // CLK running in reset, PD still unknown
+    clk_run = 1'b1;
+    repeat (5) @(posedge clk);
+    #3;
+    sample("in reset, CLK running, PD unknown");
+
+    // reset released in sleep, CLK unknown, then running
+    pd = 1'b1;
+    clk_run = 1'b0;
+    clk = 1'bx;
+    #5;
+    rst_n = 1'b1;
+    #100;
+    sample("asleep, CLK unknown");
+    clk_run = 1'b1;
+    repeat (5) @(posedge clk);
+    #3;
+    sample("asleep, CLK running");
+
+    // one wake to READY
+    vin = 1.2;
+    @(negedge clk);
+    pd = 1'b0;
+    repeat (dut.seq.N2 + 10) @(posedge clk);
+    #3;
+    sample("in READY");
+    if (ready !== 1'b1) $display("NOTE READY not reached in the wake after reset");
+
+    // reset from READY, CLK and PD unknown again
+    rst_n = 1'b0;
+    #0.01;
+    pd = 1'bx;
+    clk_run = 1'b0;
+    clk = 1'bx;
+    vin = unknown_level;
+    #100;
+    sample("in reset from READY, CLK and PD unknown");
+
+    watching = 1'b0;
+    foreach (seen_unknown[i]) unknown_outputs += seen_unknown[i];
+    $display("samples = %0d", samples);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

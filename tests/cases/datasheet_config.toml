@@ -1,0 +1,17 @@
+include = "tests/cases/datasheet_limits.toml"
+
+[[spec]]
+name = "swept"
+figure = "dcgain.gain_db"
+min = 3
+unit = "dB"
+about = "gain"
+at = {vcm = [0.75, 1.2]}
+
+[[spec]]
+name = "falling"
+figure = "startup.settle_us"
+min = 0.5
+max = 4
+unit = "us"
+about = "start-up"
