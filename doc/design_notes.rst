@@ -231,10 +231,21 @@ tie cell, and the active current at tt stayed at 60.0 uA (VDDD 0.48 uA), in
 ``signoff sim signoff/lumba.toml supply`` at each corner. The bench now takes
 11 to 13 minutes a corner.
 
+**Flow corners and inputs.** The flow times its slow and fast corners, the
+kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The slow and cold library
+(ss_n40C_1v60) is not timed. PD and RST_N reach only the clear, whose
+release the PD synchroniser retimes, so the SDC gives them a 5 ns bound to the
+flops (a figure chosen for the flow, well inside a period) and no hold check.
+The setup slack of 3.75 ns at the slow corner is that path against its bound,
+and the worst hold slack, 0.13 ns at the fast corner, is the latch clock
+stop's gating check. A gate-level Icarus run of the routed netlist against the
+RTL with random PD and RST_N, made once outside CI, gave no mismatch in 4782
+cycle compares over 19 wakes.
+
 **Supply bench tolerance.** With reltol = 1e-3 in a scratch copy of the supply
-bench, the VDDD sleep current read 14.2 nA at ff_hot against 8.5 nA at 1e-4, because the
-averages are taken over current spikes at every CLK edge. The bench keeps the
-project's 1e-4 and takes about 9 minutes a corner.
+bench and the Yosys netlist of the sequencer, the VDDD sleep current read
+14.2 nA at ff_hot against 8.5 nA at 1e-4, because the averages are taken over
+current spikes at every CLK edge. The bench keeps the project's 1e-4.
 
 **Compensation fault moved to the hold block.** The first planted circuit fault
 shorted Rz in the OTA's schematic. Once the OTA has a layout the extracted
@@ -280,18 +291,33 @@ and RST_N low as initial values, so the sequencer's flops saw no clear edge and
 CONNECT and RELEASE stayed unknown through the first wake. Both are asserted
 just after time zero, and the testbench reports any unknown sequencer output.
 
-**Release transient not modelled.** In the circuit VOUT rises from 0 V to
-1.2 V in about 40 ns after RELEASE at tt, because the held charge on Cc drives
-M6 far harder than the awake slew of 6.2 V/us (Itail over Cc) that the slew
-block run gives. The last millivolt is then set by the kick of about 60 mV on
-VBN_S at release, which the hold switch restores in about 150 ns. The model
-has a slew-limited single pole and neither of these effects, so it rises too
-slowly and settles too early, and at tt the two errors largely cancel. The
-model bench gives a wake error of 7.7% at tt, 2.8% at ff_hot and 16.6% at
-ss_cold (``signoff sim signoff/lumba.toml model --corner CORNER``). The
-model_wake row is judged at tt only, where the specification sets it. A
-release charge share and a line kick with its recovery time would be two more
-parameters with block runs of their own, and were not added.
+**Release transient.** In the circuit VOUT rises from 0 V to 1.2 V in about
+40 ns after RELEASE at tt. The charge held on Cc drives M6 far harder than the
+awake slew of 6.2 V/us (Itail over Cc) that the slew block run gives. The last
+millivolt is then set by the kick of about 60 mV on VBN_S at release, which the
+hold switch restores in about 150 ns. The first model had a slew-limited single
+pole and neither effect, so it rose too slowly and settled too early. The two
+errors largely cancelled at tt, and the model bench gave a wake error of 7.7%
+at tt, 2.8% at ff_hot and 16.6% at ss_cold. The model now limits its rise
+after the output switch closes to SLEW_RELEASE_V_US, until the output first
+reaches its target, and the target carries an error of V_KICK_MV that decays
+with T_KICK_NS. All three figures come from the release block run, which wakes
+the analog blocks from sources in place of the sequencer after 5 us of sleep,
+with the load reset to 0 V and the input at 1.2 V. The kick and its time
+constant are fitted through the last instants at which the output's error
+leaves 1.5 mV and 0.5 mV, levels that bracket the 1 mV band. The model bench
+now gives 1.2% at tt, 1.5% at ss_cold and 1.2% at ff_hot
+(``signoff sim signoff/lumba.toml model --corner CORNER``). Without the kick
+the model settles 13% early at tt, and with the awake rise rate at release it
+settles 7% late.
+
+Note that the release block run repeats the wake's own release closely, with a
+shorter sleep and a reference that is not discharged. The model_wake row
+therefore checks that the model's schedule and its release equations put
+together reproduce the whole circuit, more than it checks the release
+physics independently. A fall at release is not measured and keeps the awake
+fall rate, the kick is given the same size at every input level, and the
+droop of the held nodes over a long sleep is not modelled.
 
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
 systematic offset of the circuit, about -0.07 mV at every corner. A top-level

@@ -176,9 +176,10 @@ another run is named.
        cells leak on the order of the 100 nA limit.
      - serious
      - The sequencer has its own supply pin VDDD. The supply bench simulates
-       the netlist synthesized from the RTL onto the kit's hd cells (33 cells,
-       11 flops) as transistors, and both current rows count VDDA and VDDD.
-     - sleep_current (9.49 nA at ff_hot, of which VDDD 8.55 nA) and
+       the flow's routed netlist of the RTL on the kit's hd cells (58 logic
+       cells, 11 flops, with tap and fill cells) as transistors, and both
+       current rows count VDDA and VDDD.
+     - sleep_current (11.6 nA at ff_hot, of which VDDD 10.7 nA) and
        active_current (60.0 uA at tt, of which VDDD 0.48 uA).
    * - M3
      - The hold network holds neither the load mirror gate nor Cc, because
@@ -215,7 +216,7 @@ another run is named.
      - serious
      - The sequencer is simulated as the kit's cell transistors, and the
        supply bench prints the split between VDDA and VDDD.
-     - sleep_current (VDDA 0.94 nA and VDDD 8.55 nA at ff_hot).
+     - sleep_current (VDDA 0.94 nA and VDDD 10.7 nA at ff_hot).
    * - V2
      - A clock running through sleep into the flops costs microamperes.
      - serious
@@ -228,7 +229,7 @@ another run is named.
      - A sequencer cut from VDDD in sleep would wake in an unknown state.
      - serious
      - Not applicable: VDDD is not gated, because the clock gate leaves the
-       ungated sequencer at 8.55 nA at ff_hot.
+       ungated sequencer at 10.7 nA at ff_hot.
      - sleep_current.
    * - V4
      - A switch in the compensation branch costs either phase margin or held

@@ -8,15 +8,18 @@ module lumba_amp_model #(
   // block figures at one corner
   // The defaults are the model bench's figures at tt (signoff sim
   // signoff/lumba.toml model --corner tt), on the extracted OTA core.
-  parameter real T_REF_NS       = 114.2,
-  parameter real T_LINE_NS      = 260.1,
-  parameter real T_SWITCH_NS    = 3.75,
-  parameter real SLEW_RISE_V_US = 6.17,
-  parameter real SLEW_FALL_V_US = 6.25,
-  parameter real F_C_MHZ        = 14.18,
-  parameter real VOS_MV         = -0.068,
+  parameter real T_REF_NS          = 114.2,
+  parameter real T_LINE_NS         = 260.1,
+  parameter real T_SWITCH_NS       = 3.75,
+  parameter real SLEW_RISE_V_US    = 6.17,
+  parameter real SLEW_FALL_V_US    = 6.25,
+  parameter real F_C_MHZ           = 14.18,
+  parameter real VOS_MV            = -0.068,
+  parameter real SLEW_RELEASE_V_US = 80.8,
+  parameter real V_KICK_MV         = 40.9,
+  parameter real T_KICK_NS         = 45.8,
 
-  parameter real STEP_NS        = 0.25
+  parameter real STEP_NS           = 0.25
 ) (
   input  real  vin,
   input  real  vload,
@@ -62,8 +65,8 @@ module lumba_amp_model #(
   // up, the hold switch charges it exponentially, from 0 V to within LineBand
   // in T_LINE. LineBand must be the band of the block run that measures
   // T_LINE. The charge is kept through sleep, so only the first wake after
-  // power-up waits for the line. Its droop in sleep and its kick at release
-  // are not modelled.
+  // power-up waits for the line. Its droop in sleep is not modelled, and its
+  // kick at release is carried by the output's target below.
   localparam real LineBand = 0.01;
 
   real line = 0.0;
@@ -74,16 +77,31 @@ module lumba_amp_model #(
   endfunction
 
   // output
-  // Awake, dv/dt = wc (vin + vos - vout), bounded by the slew rates. The
-  // single pole is integrated exactly over each step. Asleep the output
+  // Awake, dv/dt = wc (vin + vos + kick - vout), bounded by the slew rates.
+  // The single pole is integrated exactly over each step. Asleep the output
   // switch is open and the pin stays wherever the load leaves it (vload).
   real settle_fraction, rise_step, fall_step, target, change;
+
+  // release
+  // When the output switch closes, the charge held on Cc drives M6 far harder
+  // than the tail current does awake, so the output rises at SLEW_RELEASE until
+  // it first reaches its target. The amplifier enables kick VBN_S at the same
+  // moment, and while the hold switch restores it the target carries
+  // kick = V_KICK exp(-(t - t_on) / T_KICK). Both figures come from a wake with
+  // the load reset to 0 V and the input at 1.2 V. A fall at release keeps the
+  // awake fall rate, and the kick is given the same size at every input level.
+  real release_step, kick_fraction;
+  real kick = 0.0;
+  bit  releasing = 1'b0;
+  bit  was_driving = 1'b0;
 
   initial begin
     line_fraction   = 1.0 - $exp(-$ln(1.0 / LineBand) * STEP_NS / T_LINE_NS);
     settle_fraction = 1.0 - $exp(-2.0 * Pi * F_C_MHZ * 1.0e6 * STEP_NS * 1.0e-9);
     rise_step       = SLEW_RISE_V_US * STEP_NS * 1.0e-3;
     fall_step       = SLEW_FALL_V_US * STEP_NS * 1.0e-3;
+    release_step    = SLEW_RELEASE_V_US * STEP_NS * 1.0e-3;
+    kick_fraction   = $exp(-STEP_NS / T_KICK_NS);
     vout            = vload;
   end
 
@@ -91,13 +109,24 @@ module lumba_amp_model #(
     if (connect && reference_up()) line = line + (1.0 - line) * line_fraction;
 
     if (driving()) begin
-      target = vin + VOS_MV * 1.0e-3;
+      if (!was_driving) begin
+        kick      = V_KICK_MV * 1.0e-3;
+        releasing = 1'b1;
+      end
+      target = vin + VOS_MV * 1.0e-3 + kick;
       change = (target - vout) * settle_fraction;
-      if (change > rise_step)  change = rise_step;
+      if (change <= 0.0) releasing = 1'b0;
+      if (releasing && change > release_step) change = release_step;
+      if (!releasing && change > rise_step)   change = rise_step;
       if (change < -fall_step) change = -fall_step;
       vout = vout + change;
+      kick = kick * kick_fraction;
+      was_driving = 1'b1;
     end else begin
-      vout = vload;
+      vout        = vload;
+      kick        = 0.0;
+      releasing   = 1'b0;
+      was_driving = 1'b0;
     end
   end
 

@@ -7,20 +7,23 @@ module lumba_amp_model_tb #(
 
   // The model bench passes every figure of its block runs, so these defaults,
   // the model's own, only stand when the testbench is run alone.
-  parameter real T_REF_NS       = 114.2,
-  parameter real T_LINE_NS      = 260.1,
-  parameter real T_SWITCH_NS    = 3.75,
-  parameter real SLEW_RISE_V_US = 6.17,
-  parameter real SLEW_FALL_V_US = 6.25,
-  parameter real F_C_MHZ        = 14.18,
-  parameter real VOS_MV         = -0.068,
-  parameter real STEP_NS        = 0.25,
+  parameter real T_REF_NS          = 114.2,
+  parameter real T_LINE_NS         = 260.1,
+  parameter real T_SWITCH_NS       = 3.75,
+  parameter real SLEW_RISE_V_US    = 6.17,
+  parameter real SLEW_FALL_V_US    = 6.25,
+  parameter real F_C_MHZ           = 14.18,
+  parameter real VOS_MV            = -0.068,
+  parameter real SLEW_RELEASE_V_US = 80.8,
+  parameter real V_KICK_MV         = 40.9,
+  parameter real T_KICK_NS         = 45.8,
+  parameter real STEP_NS           = 0.25,
 
-  parameter real VDDD           = 1.8,
-  parameter real VHOLD          = 0.75,
-  parameter real VWAKE          = 1.2,
-  parameter real RECORD_FROM_NS = 110000.0,
-  parameter real STOP_NS        = 117000.0
+  parameter real VDDD              = 1.8,
+  parameter real VHOLD             = 0.75,
+  parameter real VWAKE             = 1.2,
+  parameter real RECORD_FROM_NS    = 110000.0,
+  parameter real STOP_NS           = 117000.0
 );
 
   localparam real Period = 31.25;
@@ -41,7 +44,8 @@ module lumba_amp_model_tb #(
     .N0(N0), .N1(N1), .N2(N2),
     .T_REF_NS(T_REF_NS), .T_LINE_NS(T_LINE_NS), .T_SWITCH_NS(T_SWITCH_NS),
     .SLEW_RISE_V_US(SLEW_RISE_V_US), .SLEW_FALL_V_US(SLEW_FALL_V_US),
-    .F_C_MHZ(F_C_MHZ), .VOS_MV(VOS_MV), .STEP_NS(STEP_NS)
+    .F_C_MHZ(F_C_MHZ), .VOS_MV(VOS_MV), .SLEW_RELEASE_V_US(SLEW_RELEASE_V_US),
+    .V_KICK_MV(V_KICK_MV), .T_KICK_NS(T_KICK_NS), .STEP_NS(STEP_NS)
   ) dut (.*);
 
   task automatic at(input real time_ns);

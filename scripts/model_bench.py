@@ -29,6 +29,9 @@ PARAMETERS = {
     "SLEW_FALL_V_US": "slew_fall_v_us",
     "F_C_MHZ": "f_c_mhz",
     "VOS_MV": "vos_mv",
+    "SLEW_RELEASE_V_US": "slew_release_v_us",
+    "V_KICK_MV": "v_kick_mv",
+    "T_KICK_NS": "t_kick_ns",
 }
 
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
@@ -111,6 +114,8 @@ def block_figures(folder, header, netlist):
     figures.update(model_figures.slew_figures(read_table(os.path.join(folder, "slew.txt"))))
     run_deck("loop", "benches/model/loop.sp", folder, header, netlist)
     figures.update(model_figures.loop_figures(read_table(os.path.join(folder, "loop.txt"))))
+    run_deck("release", "benches/model/release.sp", folder, header, netlist)
+    figures.update(model_figures.release_figures(read_table(os.path.join(folder, "release.txt"))))
     log = run_deck("offset", "benches/model/offset.sp", folder, header, netlist)
     figures.update(model_figures.offset_figures(log))
     return figures

@@ -22,6 +22,13 @@ SETTLED = 0.01
 # span averaged for a final value
 FINAL_SPAN = 0.1e-6
 
+# errors of the output between which its recovery after release is fitted
+# The output leaves them for the last time after the loop's own ringing has
+# died away at tt, ss_cold and ff_hot, and they bracket the 1 mV band of the
+# wake, so the fitted tail is right where the wake is judged.
+KICK_HIGH = 1.5e-3
+KICK_LOW = 0.5e-3
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -122,6 +129,14 @@ def settling_after(t, v, start, stop, final):
     return settle_time(times, values, start, SETTLED * final, final)
 
 
+def switch_closed(t, amp_en, amp_en_b, release, stop):
+    """The later of AMP_EN rising and AMP_EN_B falling after release."""
+    level = logic_level(t, amp_en)
+    on = edge_time(t, amp_en, level, release, stop, rising=True)
+    on_b = edge_time(t, amp_en_b, level, release, stop, rising=False)
+    return max(on, on_b)
+
+
 def delay_figures(table):
     """Reference start-up, line charge and output switch delays in ns.
 
@@ -145,13 +160,46 @@ def delay_figures(table):
     line = settling_after(t, table["v(xdut.vbn_s)"], connect, release,
                           average(t, vbn_m, release - FINAL_SPAN, release))
 
-    amp_level = logic_level(t, table["v(xdut.amp_en)"])
-    on = edge_time(t, table["v(xdut.amp_en)"], amp_level, release, stop, rising=True)
-    on_b = edge_time(t, table["v(xdut.amp_en_b)"], amp_level, release, stop, rising=False)
+    on = switch_closed(t, table["v(xdut.amp_en)"], table["v(xdut.amp_en_b)"], release, stop)
     return {
         "t_ref_ns": reference * 1e9,
         "t_line_ns": line * 1e9,
-        "t_switch_ns": (max(on, on_b) - release) * 1e9,
+        "t_switch_ns": (on - release) * 1e9,
+    }
+
+
+def release_figures(table):
+    """Rise rate in V/us after the output switch closes, and the line kick's error on the output.
+
+    The switch closes at the later of AMP_EN rising and AMP_EN_B falling after the
+    last RELEASE rise. The rise is taken from there as step_slew takes it. The
+    output's error from its final value then decays as
+    v_kick exp(-(t - t_on) / t_kick), fitted through the last instants at which
+    it leaves KICK_HIGH and KICK_LOW, with v_kick in mV and t_kick in ns.
+    """
+    table = columns(table, ["time", "v(release)", "v(xdut.amp_en)", "v(xdut.amp_en_b)", "v(vout)"])
+    t, vout = table["time"], table["v(vout)"]
+    stop = t[-1]
+    releases = crossing_times(t, table["v(release)"], logic_level(t, table["v(release)"]), rising=True)
+    if len(releases) == 0:
+        raise ValueError("RELEASE never rises")
+    on = switch_closed(t, table["v(xdut.amp_en)"], table["v(xdut.amp_en_b)"], releases[-1], stop)
+    slew = step_slew(t, vout, on, stop, rising=True)
+
+    final = average(t, vout, stop - FINAL_SPAN, stop)
+    times, error = segment(t, vout - final, on, stop)
+    high = on + settle_time(times, error, on, KICK_HIGH, 0.0)
+    low = on + settle_time(times, error, on, KICK_LOW, 0.0)
+    sign = np.sign(value_at(times, error, high))
+    _, recovery = segment(times, error, high, low)
+    if not np.all(sign * recovery > 0):
+        raise ValueError("the output's error changes sign between "
+                         f"{KICK_HIGH * 1e3:g} and {KICK_LOW * 1e3:g} mV")
+    t_kick = (low - high) / math.log(KICK_HIGH / KICK_LOW)
+    return {
+        "slew_release_v_us": slew * 1e-6,
+        "v_kick_mv": float(sign) * KICK_HIGH * math.exp((high - on) / t_kick) * 1e3,
+        "t_kick_ns": t_kick * 1e9,
     }
 
 

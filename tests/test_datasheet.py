@@ -124,7 +124,8 @@ class Table(unittest.TestCase):
         return rows
 
     def test_included_rows_come_first(self):
-        self.assertEqual([row["name"] for row in self.rows], ["rising", "sleep_current", "swept", "falling"])
+        self.assertEqual([row["name"] for row in self.rows],
+                         ["rising", "sleep_current", "swept", "falling", "checked"])
 
     def test_rows_limits_and_split(self):
         rows = self.cells(datasheet.table_lines(self.rows, self.values, self.split))
@@ -134,6 +135,7 @@ class Table(unittest.TestCase):
         self.assertEqual(by_name["start-up"][1], "0.5 to 4")
         self.assertEqual(by_name["gain (vcm 0.75, 1.2)"][1], "at least 3")
         self.assertEqual(by_name["sleep current (ff_hot only)"][4], "9.00")
+        self.assertEqual(by_name["bench failures (no corners)"][1:5], ["at most 0", "0", "0", "0"])
         self.assertEqual(by_name["sleep current from VDDD"][2:6], ["8.00", "", "8.00", "nA"])
         self.assertEqual(by_name["settling"][6], datasheet.WHOLE_CIRCUIT)
         self.assertEqual(by_name["start-up"][6], datasheet.SOURCES["startup"])

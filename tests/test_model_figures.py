@@ -117,6 +117,56 @@ class DelayTest(unittest.TestCase):
             model_figures.delay_figures(table)
 
 
+class ReleaseTest(unittest.TestCase):
+    # the output switch closes at 1.0055 us, the output rises at 50 V/us to
+    # 12 mV past 1.2 V, and its error then falls through 6, 3, 1.5, 0.5 and
+    # 0.1 mV on 12 mV exp(-(t - 1.0055 us) / 40 ns), above 1.2 V in one case
+    # and below it in the other
+    def test_known_release(self):
+        for name, sign in (("model_release.dat", 1), ("model_release_order.dat", 1),
+                           ("model_release_under.dat", -1)):
+            with self.subTest(name=name):
+                figures = model_figures.release_figures(read_table(case(name)))
+                self.assertAlmostEqual(figures["slew_release_v_us"], 50.0, delta=0.05)
+                self.assertAlmostEqual(figures["v_kick_mv"], sign * 12.0, delta=0.01)
+                self.assertAlmostEqual(figures["t_kick_ns"], 40.0, delta=0.01)
+
+    def test_swapped_enables_fail(self):
+        table = read_table(case("model_release.dat"))
+        table["v(xdut.amp_en)"], table["v(xdut.amp_en_b)"] = table["v(xdut.amp_en_b)"], table["v(xdut.amp_en)"]
+        with self.assertRaises(ValueError):
+            model_figures.release_figures(table)
+
+    def test_falling_output_fails(self):
+        table = read_table(case("model_release.dat"))
+        table["v(vout)"] = 1.2 - table["v(vout)"]
+        with self.assertRaises(ValueError):
+            model_figures.release_figures(table)
+
+    def test_error_changing_sign_in_its_recovery_fails(self):
+        table = read_table(case("model_release.dat"))
+        table["v(vout)"] = table["v(vout)"].copy()
+        table["v(vout)"][table["v(vout)"] == 1.2015] = 1.199
+        with self.assertRaises(ValueError):
+            model_figures.release_figures(table)
+
+    def test_no_release_fails(self):
+        table = read_table(case("model_release.dat"))
+        table["v(release)"] = 0 * table["v(release)"]
+        with self.assertRaises(ValueError):
+            model_figures.release_figures(table)
+
+    def test_missing_column_fails(self):
+        table = read_table(case("model_release.dat"))
+        del table["v(vout)"]
+        with self.assertRaises(ValueError):
+            model_figures.release_figures(table)
+
+    def test_garbled_record_fails(self):
+        with self.assertRaises(ValueError):
+            read_table(case("model_release_garbled.dat"))
+
+
 class ModelSettleTest(unittest.TestCase):
     # PD falls at 1.0005 us, the output ramps from 0 to 1.2 V over 1.5 to 1.6 us,
     # and READY rises at 2.5005 us

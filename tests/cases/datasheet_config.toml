@@ -15,3 +15,16 @@ min = 0.5
 max = 4
 unit = "us"
 about = "start-up"
+
+[[spec]]
+name = "checked"
+figure = "logic.failures"
+max = 0
+about = "bench failures"
+corners = ["tt"]
+reason = "no corner bears on it"
+
+[[bench]]
+name = "logic"
+command = "sh logic.sh"
+no_corners = "no corner bears on it"
