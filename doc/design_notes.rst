@@ -319,6 +319,12 @@ physics independently. A fall at release is not measured and keeps the awake
 fall rate, the kick is given the same size at every input level, and the
 droop of the held nodes over a long sleep is not modelled.
 
+**Loop gain near 1 GHz.** The loop bench's response, plotted in the datasheet,
+rises again above about 60 MHz and reaches about 0 dB at 1 GHz at ss_cold,
+with the phase near -320 deg. The path has not been traced. It lies far
+above the crossover and the phase crossing (about 30 MHz, gain near -10 dB),
+and no row judges a second crossing.
+
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
 systematic offset of the circuit, about -0.07 mV at every corner. A top-level
 simulation that needs a random offset must set VOS_MV from the offset sigma of
