@@ -236,7 +236,8 @@ kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The slow and cold library
 (ss_n40C_1v60) is not timed. PD and RST_N reach only the clear, whose
 release the PD synchroniser retimes, so the SDC gives them a 5 ns bound to the
 flops (a figure chosen for the flow, well inside a period) and no hold check.
-The setup slack of 3.75 ns at the slow corner is that path against its bound,
+In the flow bench of ``signoff run`` (``python3 scripts/flow.py``, routed
+netlist) the setup slack of 3.75 ns at the slow corner is that path against its bound,
 and the worst hold slack, 0.13 ns at the fast corner, is the latch clock
 stop's gating check. A gate-level Icarus run of the routed netlist against the
 RTL with random PD and RST_N, made once outside CI, gave no mismatch in 4782
@@ -324,6 +325,13 @@ rises again above about 60 MHz and reaches about 0 dB at 1 GHz at ss_cold,
 with the phase near -320 deg. The path has not been traced. It lies far
 above the crossover and the phase crossing (about 30 MHz, gain near -10 dB),
 and no row judges a second crossing.
+
+**Stimulus kept twice.** The model testbench repeats the PD, RST_N, CLK and
+load-reset timings of the wake deck by hand, and reads only vhold and vwake
+from it, so a change to the wake deck's sources must be made in the model
+testbench too. Its parameter defaults also repeat the model's, because Icarus
+sets parameters only on the top module. Both copies were left, as neither
+could be derived from the other without a generated file.
 
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
 systematic offset of the circuit, about -0.07 mV at every corner. A top-level

@@ -54,22 +54,21 @@ module lumba_amp_model_tb #(
 
   // the transistor wake bench's sources, at the midpoints of their edges
 
+  task automatic clock_cycles(input int count);
+    repeat (count) begin
+      clk = 1'b1;
+      #(Period / 2);
+      clk = 1'b0;
+      #(Period / 2);
+    end
+  endtask
+
   // clock, stopped from just after the sleep entry to just after the wake
   initial begin
     at(10.05);
-    repeat (337) begin
-      clk = 1'b1;
-      #(Period / 2);
-      clk = 1'b0;
-      #(Period / 2);
-    end
+    clock_cycles(337);
     at(110520.05);
-    forever begin
-      clk = 1'b1;
-      #(Period / 2);
-      clk = 1'b0;
-      #(Period / 2);
-    end
+    forever clock_cycles(1);
   end
 
   // reset at power-up and again while awake

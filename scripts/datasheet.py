@@ -5,12 +5,12 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import crossing_times, drop_repeated_times, read_table, segment  # noqa: E402
+from measure import drop_repeated_times, parse_figures, read_table, segment  # noqa: E402
+from wake_figures import pd_falls  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOOP_VCM = "0.975"
@@ -34,7 +34,6 @@ SPLIT = [
     ("active_current", "vdda_active_ua", "active current from VDDA"),
     ("active_current", "vddd_active_ua", "active current from VDDD"),
 ]
-FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class DatasheetError(Exception):
@@ -149,26 +148,17 @@ def typical_text(typical):
 
 def split_figures(run, corners=CORNERS):
     """{figure: [(corner, value)]} of the supply bench's per-pin currents."""
-    figures = {}
+    names = [name for _, name, _ in SPLIT]
+    figures = {name: [] for name in names}
     for corner in corners:
         path = os.path.join(run, "spec", "supply", corner, "run.log")
         try:
             with open(path) as stream:
-                lines = stream.read().splitlines()
-        except OSError as error:
-            raise DatasheetError(f"cannot read {path} ({error})") from None
-        found = {}
-        for line in lines:
-            match = FIGURE_LINE.match(line)
-            if match:
-                found[match.group(1)] = match.group(2)
-        for _, name, _ in SPLIT:
-            if name not in found:
-                raise DatasheetError(f"{path}: no {name}")
-            try:
-                figures.setdefault(name, []).append((corner, float(found[name])))
-            except ValueError:
-                raise DatasheetError(f"{path}: {name} = {found[name]!r} is not a number") from None
+                found = parse_figures(stream.read(), names, path)
+        except (OSError, ValueError) as error:
+            raise DatasheetError(str(error)) from None
+        for name in names:
+            figures[name].append((corner, found[name]))
     return figures
 
 
@@ -209,12 +199,10 @@ def table_lines(rows, values, split, core_rows=(), core_values=None):
 
 def main_wake(table):
     """Time of the last PD fall with RST_N high: the wake after the long sleep."""
-    t = table["time"]
     level = 0.5 * max(table["v(rst_n)"])
     if not level > 0:
         raise DatasheetError("RST_N is never high")
-    falls = [time for time in crossing_times(t, table["v(pd)"], level, rising=False)
-             if table["v(rst_n)"][min(t.searchsorted(time), len(t) - 1)] > level]
+    falls = pd_falls(table["time"], table["v(pd)"], table["v(rst_n)"], level)
     if not falls:
         raise DatasheetError("PD never falls with RST_N high")
     return falls[-1]

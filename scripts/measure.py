@@ -1,8 +1,36 @@
 """Waveform measurements shared by the bench post scripts."""
 
 import math
+import re
 
 import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
+
+
+def parse_figures(text, names, source="log"):
+    """Every figure of names from "name = number" lines; a missing, repeated or garbled one raises."""
+    wanted = set(names)
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] not in wanted:
+            continue
+        match = FIGURE_LINE.match(" ".join(words))
+        if not match:
+            raise ValueError(f"{source}:{number}: garbled figure line {line.strip()!r}")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise ValueError(f"{source}:{number}: {name} is not finite")
+        if name in values:
+            raise ValueError(f"{source}:{number}: {name} printed twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise ValueError(f"{source}: {len(missing)} figures missing ({shown})")
+    return values
 
 
 def read_table(path):

@@ -20,6 +20,10 @@ MODEL_SOURCES = ["rtl/lumba_seq.sv", "model/lumba_amp_model.sv", "model/lumba_am
 MODEL_TOP = "lumba_amp_model_tb"
 WAKE_DECK = "benches/wake.sp"
 
+# the loop and offset benches' own decks, the loop at the wake's input level
+LOOP_DECK = "benches/loop.sp"
+OFFSET_DECK = "benches/offset.sp"
+
 # model parameter for each block-run figure
 PARAMETERS = {
     "T_REF_NS": "t_ref_ns",
@@ -40,14 +44,32 @@ NGSPICE_ERROR = re.compile(r"^\s*error\b|failed!|timestep too small|simulation i
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 
 
-def complete_deck(text, header, netlist, root):
-    """A deck with the run's header and cells after its title, and its own includes made absolute."""
+def set_parameters(line, values, used):
+    """A .param line with the values of the names in values put in."""
+    match = PARAM.match(line)
+    if not match:
+        return line
+    assignments = []
+    for assignment in match.group(1).split():
+        name, equals, _ = assignment.partition("=")
+        if equals and name.lower() in values:
+            assignment = f"{name}={values[name.lower()]}"
+            used.add(name.lower())
+        assignments.append(assignment)
+    return ".param " + " ".join(assignments)
+
+
+def complete_deck(text, header, netlist, root, parameters=None):
+    """A deck with the run's header and cells after its title, its own includes made absolute
+    and the .param values of parameters put in."""
     lines = text.splitlines()
     if not lines or not lines[0].strip():
         raise ValueError("the deck has no title line")
+    values = {name.lower(): value for name, value in (parameters or {}).items()}
+    used = set()
     body = []
     for line in lines[1:]:
-        line = line.replace("$ROOT", root)
+        line = set_parameters(line.replace("$ROOT", root), values, used)
         match = INCLUDE.match(line)
         if match:
             path = match.group(2).strip("\"'")
@@ -55,6 +77,9 @@ def complete_deck(text, header, netlist, root):
                 path = os.path.join(root, path)
             line = f"{match.group(1)}{path}{match.group(3)}"
         body.append(line)
+    unknown = sorted(set(values) - used)
+    if unknown:
+        raise ValueError("the deck sets no " + ", ".join(unknown))
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -92,10 +117,10 @@ def run(command, folder, log_name):
     return result.stdout
 
 
-def run_deck(name, source, folder, header, netlist):
+def run_deck(name, source, folder, header, netlist, parameters=None):
     """Complete and simulate one deck, and return its log."""
     with open(os.path.join(ROOT, source)) as stream:
-        deck = complete_deck(stream.read(), header, netlist, ROOT)
+        deck = complete_deck(stream.read(), header, netlist, ROOT, parameters)
     with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
         stream.write(deck)
     log = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
@@ -105,18 +130,18 @@ def run_deck(name, source, folder, header, netlist):
     return log
 
 
-def block_figures(folder, header, netlist):
+def block_figures(folder, header, netlist, wake_level):
     """The model's parameters from the block runs."""
     figures = {}
     run_deck("delays", "benches/model/delays.sp", folder, header, netlist)
     figures.update(model_figures.delay_figures(read_table(os.path.join(folder, "delays.txt"))))
     run_deck("slew", "benches/model/slew.sp", folder, header, netlist)
     figures.update(model_figures.slew_figures(read_table(os.path.join(folder, "slew.txt"))))
-    run_deck("loop", "benches/model/loop.sp", folder, header, netlist)
-    figures.update(model_figures.loop_figures(read_table(os.path.join(folder, "loop.txt"))))
+    log = run_deck("loop", LOOP_DECK, folder, header, netlist, {"vcm": wake_level})
+    figures.update(model_figures.loop_figures(log))
     run_deck("release", "benches/model/release.sp", folder, header, netlist)
     figures.update(model_figures.release_figures(read_table(os.path.join(folder, "release.txt"))))
-    log = run_deck("offset", "benches/model/offset.sp", folder, header, netlist)
+    log = run_deck("offset", OFFSET_DECK, folder, header, netlist)
     figures.update(model_figures.offset_figures(log))
     return figures
 
@@ -161,7 +186,7 @@ def main():
         if missing:
             raise ValueError(f"{WAKE_DECK} sets no " + ", ".join(missing))
 
-        figures = block_figures(folder, header, netlist)
+        figures = block_figures(folder, header, netlist, wake_parameters["vwake"])
         figures.update(model_wake(folder, figures, wake_parameters, vddd))
         figures.update(transistor_wake(folder, header, netlist))
         figures["wake_error_pct"] = model_figures.wake_error_pct(figures["settle_model_us"],

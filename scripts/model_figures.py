@@ -2,14 +2,13 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (average, crossing_times, drop_repeated_times, edge_time,  # noqa: E402
-                     loop_margins, segment, settle_time, value_at)
+                     parse_figures, segment, settle_time, value_at)
 import wake_figures  # noqa: E402
 
 # shares of a step between which the slew is taken, both above the linear region
@@ -28,32 +27,6 @@ FINAL_SPAN = 0.1e-6
 # wake, so the fitted tail is right where the wake is judged.
 KICK_HIGH = 1.5e-3
 KICK_LOW = 0.5e-3
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(text, names):
-    """The values of the "name = number" lines of text for each of names."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"{name} = {value} is not a number") from None
-        if not math.isfinite(number):
-            raise ValueError(f"{name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError("no line for " + ", ".join(missing))
-    return found
-
 
 def columns(table, names):
     """The named columns of a record, with repeated points of its scale (the first name) dropped."""
@@ -102,23 +75,17 @@ def slew_figures(table):
     }
 
 
-def loop_figures(table):
-    """Crossover in MHz and phase margin of the loop broken at INN by a series probe."""
-    table = columns(table, ["frequency", "v(out)", "v(inn)"])
-    if not np.iscomplexobj(table["v(out)"]) or not np.iscomplexobj(table["v(inn)"]):
-        raise ValueError("the loop record must hold complex v(out) and v(inn)")
-    if np.any(table["v(inn)"] == 0):
-        raise ValueError("v(inn) is zero")
-    crossover, margin = loop_margins(table["frequency"], -table["v(out)"] / table["v(inn)"])
-    if not 0 < margin < 180:
-        raise ValueError(f"phase margin {margin:.1f} deg: the probe's sign looks swapped")
-    return {"f_c_mhz": crossover * 1e-6, "pm_deg": margin}
+def loop_figures(text):
+    """Crossover in MHz and phase margin, as the loop bench prints them."""
+    figures = parse_figures(text, ["ugb_mhz", "pm_deg"], "loop run")
+    if not 0 < figures["pm_deg"] < 180:
+        raise ValueError(f"phase margin {figures['pm_deg']:.1f} deg: the probe's sign looks swapped")
+    return {"f_c_mhz": figures["ugb_mhz"], "pm_deg": figures["pm_deg"]}
 
 
 def offset_figures(text):
-    """Output less input in mV, from the offset run's printed levels."""
-    levels = read_figures(text, ["vin_v", "vout_v"])
-    return {"vos_mv": (levels["vout_v"] - levels["vin_v"]) * 1e3}
+    """Output less input in mV, as the offset bench prints it."""
+    return parse_figures(text, ["vos_mv"], "offset run")
 
 
 def settling_after(t, v, start, stop, final):

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import acm_fit  # noqa: E402
+from measure import NUMBER, parse_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENT = "spice/lumba_amp.spice"
@@ -33,8 +34,6 @@ SATURATION_MARGIN = 0.05
 # gm/ID is not read below this drain current
 CURRENT_FLOOR = 1e-12
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 IC_COMMENT = re.compile(rf"^\*\s*ic\s+({NUMBER})\s*(?:,|$)", re.IGNORECASE)
 SWITCH_COMMENT = re.compile(r"^\*\s*switch\s*(?:,|$)", re.IGNORECASE)
 DUMMY_COMMENT = re.compile(r"\*\s*dummy\b", re.IGNORECASE)
@@ -250,30 +249,6 @@ def figure_names(devices):
 
 
 # logs
-
-def parse_figures(text, names, source="log"):
-    """Every figure of names from "name = number" lines; a missing, repeated or garbled one raises."""
-    wanted = set(names)
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0] not in wanted:
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"{source}:{number}: garbled figure line {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2))
-        if not math.isfinite(value):
-            raise ValueError(f"{source}:{number}: {name} is not finite")
-        if name in values:
-            raise ValueError(f"{source}:{number}: {name} printed twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
-        raise ValueError(f"{source}: {len(missing)} figures missing ({shown})")
-    return values
-
 
 def read_figures(path, names):
     if not os.path.isfile(path):

@@ -75,6 +75,11 @@ def wake(t, vout, ready, level, start, end, name):
     return settle, ready_time, overshoot
 
 
+def pd_falls(t, pd, rst_n, level):
+    """Times at which PD falls with RST_N high, each the start of a wake."""
+    return [time for time in crossing_times(t, pd, level, rising=False) if value_at(t, rst_n, time) > level]
+
+
 def wake_figures(table, reset=False):
     """Figures of the cold wake, the main wake and, with reset, the wake from RST_N release."""
     missing = [name for name in COLUMNS if name not in table]
@@ -92,20 +97,20 @@ def wake_figures(table, reset=False):
         return value_at(t, signal, moment) > level
 
     # a PD edge counts only with RST_N high, an RST_N edge only with PD low
-    pd_falls = [time for time in crossing_times(t, pd, level, rising=False) if high(rst_n, time)]
+    falls = pd_falls(t, pd, rst_n, level)
     pd_rises = [time for time in crossing_times(t, pd, level, rising=True) if high(rst_n, time)]
     rst_rises = crossing_times(t, rst_n, level, rising=True)
     rst_falls = crossing_times(t, rst_n, level, rising=False)
     rst_falls_awake = [time for time in rst_falls if not high(pd, time)]
-    starts = sorted(pd_falls + [time for time in rst_rises if not high(pd, time)])
+    starts = sorted(falls + [time for time in rst_rises if not high(pd, time)])
     entries = sorted(pd_rises + rst_falls_awake)
 
     # events
     if len(rst_rises) == 0:
         raise ValueError("RST_N never rises")
-    cold_start = first_after(pd_falls, rst_rises[0], "PD fall after RST_N rises")
+    cold_start = first_after(falls, rst_rises[0], "PD fall after RST_N rises")
     cold_entry = first_after(pd_rises, cold_start, "PD rise after the cold wake")
-    main_start = pd_falls[-1]
+    main_start = falls[-1]
     if main_start < cold_entry:
         raise ValueError(f"no PD fall after the sleep entry at {cold_entry * 1e6:.3f} us")
 

@@ -55,6 +55,13 @@ module lumba_seq_reset_tb;
     end
   endtask
 
+  task automatic run_clock(input string when);
+    clk_run = 1'b1;
+    repeat (5) @(posedge clk);
+    #3;
+    sample(when);
+  endtask
+
   // every change of an output after the reset edge
   always @(dut.bias_en or dut.connect or dut.release_hold or dut.seq.ready or ready or vout)
     if (watching) sample("on a change");
@@ -76,10 +83,7 @@ module lumba_seq_reset_tb;
     sample("in reset, CLK and PD unknown");
 
     // CLK running in reset, PD still unknown
-    clk_run = 1'b1;
-    repeat (5) @(posedge clk);
-    #3;
-    sample("in reset, CLK running, PD unknown");
+    run_clock("in reset, CLK running, PD unknown");
 
     // reset released in sleep, CLK unknown, then running
     pd = 1'b1;
@@ -89,10 +93,7 @@ module lumba_seq_reset_tb;
     rst_n = 1'b1;
     #100;
     sample("asleep, CLK unknown");
-    clk_run = 1'b1;
-    repeat (5) @(posedge clk);
-    #3;
-    sample("asleep, CLK running");
+    run_clock("asleep, CLK running");
 
     // one wake to READY
     vin = 1.2;

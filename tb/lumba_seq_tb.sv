@@ -211,6 +211,16 @@ module lumba_seq_tb;
     wake({"into ", state_name[state]}, into_state[state]);
   endtask
 
+  // 2 ns after a CLK rise in a state, from a fresh sleep
+  task automatic mid_state(input int state);
+    to_low();
+    sleep("READY");
+    cycles(5);
+    into(state);
+    @(posedge clk);
+    #2;
+  endtask
+
   initial begin
     $timeformat(-9, 3, " ns", 0);
     n0 = dut.seq.N0;
@@ -343,12 +353,7 @@ module lumba_seq_tb;
 
     // reset pulses shorter than a clock period, in every state
     foreach (into_state[i]) begin
-      to_low();
-      sleep("READY");
-      cycles(5);
-      into(i);
-      @(posedge clk);
-      #2;
+      mid_state(i);
       set_rst_n(1'b0);
       #0.01;
       check({"short reset pulse in ", state_name[i], " clears"}, outputs == 4'b0000);
@@ -417,12 +422,7 @@ module lumba_seq_tb;
 
     // pd pulses shorter than a clock period, in every state
     foreach (into_state[i]) begin
-      to_low();
-      sleep("READY");
-      cycles(5);
-      into(i);
-      @(posedge clk);
-      #2;
+      mid_state(i);
       set_pd(1'b1);
       #0.01;
       check({"short pd pulse in ", state_name[i], " clears"}, outputs == 4'b0000);

@@ -87,7 +87,7 @@ class Values(unittest.TestCase):
         self.assertEqual(datasheet.typical_text(typical), "4.00 to 5.00")
 
     def test_garbled_value_fails(self):
-        with self.assertRaisesRegex(DatasheetError, "not a number"):
+        with self.assertRaisesRegex(DatasheetError, "garbled"):
             datasheet.read_values(case("datasheet_garbled.csv"))
 
     def test_wrong_columns_fail(self):
@@ -178,7 +178,7 @@ class Records(unittest.TestCase):
         with self.assertRaisesRegex(DatasheetError, "vddd_sleep_na"):
             datasheet.split_figures(self.run.path, ["tt"])
         self.run.supply("tt", "vdda_sleep_na = 1.0\nvddd_sleep_na = x1\nvdda_active_ua = 1\nvddd_active_ua = 1\n")
-        with self.assertRaisesRegex(DatasheetError, "not a number"):
+        with self.assertRaisesRegex(DatasheetError, "garbled"):
             datasheet.split_figures(self.run.path, ["tt"])
         with self.assertRaises(DatasheetError):
             datasheet.split_figures(self.run.path, ["ss_cold"])

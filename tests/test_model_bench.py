@@ -24,6 +24,15 @@ class CompleteDeckTest(unittest.TestCase):
         self.assertIn('.model seq d_cosim(simulation="/project/build/seq/lumba_seq_cosim.so")', lines)
         self.assertFalse(any("$ROOT" in line for line in lines))
 
+    def test_parameter_put_in(self):
+        deck = model_bench.complete_deck("t\n.param vhold=0.75 vwake=1.2\n.end\n", "/h", "/n", "/project",
+                                         {"VWAKE": 0.9})
+        self.assertIn(".param vhold=0.75 vwake=0.9", deck.splitlines())
+
+    def test_parameter_the_deck_lacks_fails(self):
+        with self.assertRaisesRegex(ValueError, "vcm"):
+            model_bench.complete_deck("t\n.param vhold=0.75\n.end\n", "/h", "/n", "/project", {"vcm": 1.2})
+
     def test_deck_without_title_fails(self):
         with self.assertRaises(ValueError):
             model_bench.complete_deck("\n.end\n", "/h", "/n", "/project")

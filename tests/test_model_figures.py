@@ -48,34 +48,28 @@ class SlewTest(unittest.TestCase):
 
 
 class LoopTest(unittest.TestCase):
-    # loop gain 12 MHz / f, phase -110 deg at 10 MHz and -170 deg at 100 MHz,
-    # linear in log f between them, so -114.75 deg at the 12 MHz crossover
-    def test_known_crossover(self):
-        figures = model_figures.loop_figures(read_table(case("model_loop.dat")))
-        self.assertAlmostEqual(figures["f_c_mhz"], 12.0, delta=0.01)
-        self.assertAlmostEqual(figures["pm_deg"], 65.25, delta=0.05)
+    def test_printed_crossover(self):
+        figures = model_figures.loop_figures(text("model_loop.log"))
+        self.assertEqual(figures, {"f_c_mhz": 14.177, "pm_deg": 68.548})
 
     def test_swapped_probe_sign_fails(self):
-        table = read_table(case("model_loop.dat"))
-        table["v(out)"] = -table["v(out)"]
-        with self.assertRaises(ValueError):
-            model_figures.loop_figures(table)
+        with self.assertRaisesRegex(ValueError, "sign"):
+            model_figures.loop_figures("ugb_mhz = 14.177\npm_deg = -111.452\n")
 
-    def test_real_record_fails(self):
+    def test_missing_margin_fails(self):
         with self.assertRaises(ValueError):
-            model_figures.loop_figures(read_table(case("model_loop_real.dat")))
+            model_figures.loop_figures("ugb_mhz = 14.177\n")
 
 
 class OffsetTest(unittest.TestCase):
     def test_known_offset(self):
-        self.assertAlmostEqual(model_figures.offset_figures(text("model_offset.log"))["vos_mv"], -0.068, delta=1e-6)
+        self.assertEqual(model_figures.offset_figures(text("model_offset.log"))["vos_mv"], -0.068)
 
-    def test_sign_follows_the_output(self):
-        figures = model_figures.offset_figures("vin_v = 0.9\nvout_v = 0.9021\n")
-        self.assertAlmostEqual(figures["vos_mv"], 2.1, delta=1e-6)
+    def test_sign_as_printed(self):
+        self.assertEqual(model_figures.offset_figures("vos_mv = 2.1\n")["vos_mv"], 2.1)
 
     def test_garbled_line_fails(self):
-        with self.assertRaises(ValueError):
+        with self.assertRaisesRegex(ValueError, "garbled"):
             model_figures.offset_figures(text("model_offset_garbled.log"))
 
     def test_missing_line_fails(self):
@@ -83,8 +77,8 @@ class OffsetTest(unittest.TestCase):
             model_figures.offset_figures("vin_v = 0.975\n")
 
     def test_repeated_line_fails(self):
-        with self.assertRaises(ValueError):
-            model_figures.offset_figures("vin_v = 0.975\nvout_v = 0.97\nvout_v = 0.98\n")
+        with self.assertRaisesRegex(ValueError, "twice"):
+            model_figures.offset_figures("vos_mv = -0.068\nvos_mv = 0.1\n")
 
 
 class DelayTest(unittest.TestCase):

@@ -1,34 +1,0 @@
-lumba model block run: loop gain of the awake buffer in unity gain
-.include spice/lumba_amp.spice
-.param vcm=1.2
-
-* supply and controls in the ready state
-VDD VDDA 0 {vdd}
-VPD PD_S 0 0
-RPD PD_S PD 1k
-VBE BE_S 0 {vddd}
-RBE BE_S BIAS_EN 1k
-VREL REL_S 0 {vddd}
-RREL REL_S RELEASE 1k
-VCON CON_S 0 {vddd}
-RCON CON_S CONNECT 1k
-
-* input from 1 kohm, loop broken by a series voltage probe at the gate of INN
-VIN IN_S 0 {vcm}
-RIN IN_S INP 1k
-XDUT VDDA 0 INP INN OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
-VPROBE INN OUT 0 ac 1
-
-* adc sampling load
-RL VOUT OL 200
-CL OL 0 2p
-
-.control
-set num_threads=1
-save v(out) v(inn)
-ac dec 50 1k 1g
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(out) v(inn)
-.endc
-.end
