@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all wake unit test signoff datasheet clean
+.PHONY: all setup wake unit test signoff datasheet clean
 
 all: wake
 
@@ -12,13 +12,24 @@ include mk/model.mk
 include mk/logic.mk
 include mk/flow.mk
 
-wake: seq layout
+# python packages that the scripts import, and the tools that the machine
+# must already have
+setup:
+	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy matplotlib
+	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
+	@for tool in ngspice verilator iverilog vvp yosys openroad magic netgen klayout patch signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing the ORFS flow in FLOW_HOME"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing the sky130A kit in PDK_ROOT"; exit 1; }
+
+wake: setup seq layout
 	signoff sim signoff/lumba.toml wake --corner tt
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: unit seq-lint logic seq-smoke signoff datasheet
+test: setup unit seq-lint logic seq-smoke signoff datasheet
 
 signoff: seq seq-cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
