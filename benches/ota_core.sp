@@ -15,11 +15,12 @@ XRBIAS BIAS_TOP VBN_S 0 sky130_fd_pr__res_high_po W=0.69 L=1087 mult=1
 XMF8 VBN_S AMP_EN DRAIN8 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8 DRAIN8 VBN_S 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input from 1 kohm, loop broken by a series voltage probe at the gate of INN
+* input from 1 kohm, loop broken at the gate of INN
 VIN IN_S 0 {vcm}
 RIN IN_S INP 1k
 XDUT VDDA 0 INP INN OUT VBN_S AMP_EN AMP_EN_B lumba_ota
 VPROBE INN OUT 0 ac 1
+IPROBE 0 OUT 0 ac 0
 
 * adc sampling load
 RL OUT OL 200
@@ -27,17 +28,10 @@ CL OL 0 2p
 
 .control
 set num_threads=1
-save v(out) v(inn) i(vmeter)
+save i(vmeter)
 op
 let bias_ua = i(vmeter)*1e6
 print bias_ua
-ac dec 50 1k 1g
-let loop_db = db(-v(out)/v(inn))
-let loop_deg = 180/pi*cph(-v(out)/v(inn))
-meas ac ugb when loop_db=0
-meas ac phase find loop_deg at=ugb
-let ugb_mhz = ugb/1e6
-let pm_deg = 180 + phase
-print ugb_mhz pm_deg
 .endc
+.include benches/loop_gain.inc
 .end

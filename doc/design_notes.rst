@@ -34,6 +34,36 @@ vcm 0.75 V).
 phase margin to 45 deg at ff_hot. The pair was returned to L = 2, and the gain
 was found in the second stage instead.
 
+**Phase margin read high by the voltage probe.** The loop bench first broke
+the loop with a series voltage source alone, between OUT and the gate of INN,
+although the architecture's bench table asks for a Middlebrook or Tian probe.
+That reads the loop gain high by the ratio of the impedance that drives OUT to
+the one that loads INN, and the input pair's gate capacitance puts that ratio
+at 0.07 to 0.08 at the crossover. The bench now adds a current injection at the
+same point and combines the two (Middlebrook's double injection). With Cc at
+1.45 pF the corrected phase margin at ff_hot was 52.7 deg at vcm 1.2 V and
+54.3 deg at 0.975 V (``signoff sim signoff/lumba.toml loop --corner ff_hot``,
+extracted core), where the probe alone had read 58.5 deg and 61.9 deg, so
+the phase_margin row had been met only by the measurement. The same error
+made the response rise again above 60 MHz to about 0 dB at 1 GHz. With both
+injections it falls steadily and reads -38 dB at 1 GHz at ss_cold. The phase
+margins and crossovers quoted in the other notes were read by the probe alone.
+
+The fix was sought on the extracted netlist, with its capacitor, resistor and
+sink devices edited, at tt, ss_cold, ff_hot and three crossings (ff_hot_low,
+ff_hot_rc_high and ff_cold). A longer Rz raises the crossover and costs phase
+at about the same rate as a larger Cc gains it back. A larger Cc alone trades
+about 1.3 deg of margin for each percent of crossover. Doubling the sink M7 to
+80 uA with Rz shortened to L = 20 gave 61.6 deg and 11.8 MHz at worst over
+those runs, but it costs 40 uA and a tail row about 40 um longer, so it was not
+taken. Cc went to
+1.67 pF (cap_mim_m3_1 31 by 27 um, drawn 4 um wider). The loop bench then
+gives a worst phase margin of 58.5 deg (ff_hot, vcm 1.2 V) and a worst crossover
+of 10.96 MHz (ss_cold, vcm 0.75 V), from
+``signoff sim signoff/lumba.toml loop --corner CORNER`` on the extracted core.
+The slew rate falls with Cc to 5.5 V/us at tt (model bench), and the wake at
+ss_cold moves from 0.76 us to 0.77 us.
+
 **Load mirror area.** The plan asks for 80 um2 per load device for the offset.
 At that area the mirror pole (gm3 over the gate capacitance of M3 and M4) lies
 near 10 MHz by hand calculation, and its pole-zero doublet would cost about
@@ -70,7 +100,8 @@ When VIN moves in sleep the input pair conducts between X, TAIL and the mirror
 node, so these three float together and settle at the leakage balance of the
 headers above and the tail switch below. After 100 us the mirror's
 gate-to-source voltage has lost 0.44 to 0.53 V of its 0.45 to 0.77 V, and the
-voltage across Cc has moved by -0.14 to -0.26 V (``signoff run``, every corner). Holding these nodes would take
+voltage across Cc has moved by -0.09 to -0.23 V (``signoff run``, every
+corner). Holding these nodes would take
 switches in series with the pair's drains, inside the first stage. That was not
 done, because the sweep below shows that the amplifier recovers from these
 errors within its budget.
@@ -92,27 +123,35 @@ the limits:
      - amplifier's part
      - limit
    * - VBN_S
-     - +554 mV, +746 mV, -1095 mV
-     - 238 ns, 280 ns, 212 ns
+     - +360 mV, +554 mV, +746 mV, -1095 mV
+     - 227 ns, 251 ns, 296 ns, 260 ns
      - -600 to +500 mV
    * - mirror gate to source
      - +1215 mV (tt +1156, ff_hot +874)
-     - 226 ns
+     - 250 ns
      - -850 to +850 mV
    * - across Cc
-     - +228 mV, +344 mV, +386 mV, -283 mV (tt -533, ff_hot -754)
-     - 212 ns, 244 ns, 256 ns, 211 ns
-     - -500 to +300 mV
+     - +207 mV, +330 mV, +378 mV, -257 mV (tt -499, ff_hot -703)
+     - 258 ns, 298 ns, 314 ns, 222 ns
+     - -500 to +180 mV
 
-A negative VBN_S error is bounded by the line's discharge to VSSA, which the
-wake after reset already covers, and the hold switch restores the line in
-CONNECT before release. The mirror recovers through its own diode, and no error
-that the sweep could put on it moved the amplifier's part by more than 20 ns.
+At each limit the amplifier's part, interpolated between the tested errors and
+the untouched wake (210 ns at ss_cold), stays under about 247 ns. The
+figures are from ``make hold-sensitivity`` with Cc at 1.67 pF. With the earlier
+1.45 pF the Cc limit was +300 mV, and the larger capacitor takes longer to
+recover from a positive error, so the limit came down to +180 mV. A negative
+VBN_S error is bounded by the line's discharge to VSSA, which the wake after
+reset already covers, and the hold switch restores the line in CONNECT before
+release. A fully discharged line (-1095 mV) takes the amplifier's part to
+260 ns at ss_cold, over the budget, because the line takes 322 ns there to
+charge against the 250 ns of CONNECT. The wake still settles in 0.82 us in that
+case. The mirror recovers through its own diode, and no error that the sweep
+could put on it moved the amplifier's part by more than 40 ns.
 Only positive errors of the mirror were produced, even by a negative charge,
 so the negative side of its limit is set to the same magnitude without a run
 behind it. The negative side of the Cc limit is shown at tt and ff_hot, and at
-ss_cold only to -283 mV. At tt no tested error took the amplifier's part above
-181 ns. Note that the corner crossings put the amplifier's part at 237 to
+ss_cold only to -257 mV. At tt no tested error took the amplifier's part above
+191 ns. Note that the corner crossings put the amplifier's part at 237 to
 239 ns at ss_hot with the errors that sleep leaves there (doc/crossings.rst),
 so its margin to the 250 ns budget is smallest at that crossing.
 
@@ -307,7 +346,7 @@ the analog blocks from sources in place of the sequencer after 5 us of sleep,
 with the load reset to 0 V and the input at 1.2 V. The kick and its time
 constant are fitted through the last instants at which the output's error
 leaves 1.5 mV and 0.5 mV, levels that bracket the 1 mV band. The model bench
-now gives 1.2% at tt, 1.5% at ss_cold and 1.2% at ff_hot
+then gave 1.2% at tt, 1.5% at ss_cold and 1.2% at ff_hot
 (``signoff sim signoff/lumba.toml model --corner CORNER``). Without the kick
 the model settles 13% early at tt, and with the awake rise rate at release it
 settles 7% late.
@@ -320,11 +359,15 @@ physics independently. A fall at release is not measured and keeps the awake
 fall rate, the kick is given the same size at every input level, and the
 droop of the held nodes over a long sleep is not modelled.
 
-**Loop gain near 1 GHz.** The loop bench's response, plotted in the datasheet,
-rises again above about 60 MHz and reaches about 0 dB at 1 GHz at ss_cold,
-with the phase near -320 deg. The path has not been traced. It lies far
-above the crossover and the phase crossing (about 30 MHz, gain near -10 dB),
-and no row judges a second crossing.
+**Release error across the final value.** With Cc at 1.67 pF the release run
+at ss_cold approaches 1.2 V from below, crosses it about 140 ns after RELEASE,
+and its last excursion peaks at +1.24 mV, under the 1.5 mV level of the
+fit. The fit then took its upper point on the approach and its lower one on the
+excursion, found the sign changed between them, and stopped the model bench.
+The fit now keeps to the last excursion to one side of the final value, and
+starts at its peak where that stays under 1.5 mV. The model bench gives 0.9% at
+tt, 0.1% at ss_cold and 1.3% at ff_hot
+(``signoff sim signoff/lumba.toml model --corner CORNER``).
 
 **Stimulus kept twice.** The model testbench repeats the PD, RST_N, CLK and
 load-reset timings of the wake deck by hand, and reads only vhold and vwake

@@ -27,7 +27,7 @@ Findings on the plan
        because a larger mirror gate put its pole under the crossover (see the
        design notes). M6 has a pfet_01v8 header.
      - dc_gain, unity_gain_bandwidth and phase_margin at vcm 1.2 V and ss_cold
-       (``signoff run``, 68.3 dB, 16.4 MHz, 85 deg), the operating-point table
+       (``signoff run``, 73.8 dB, 12.9 MHz, 79.0 deg), the operating-point table
        at ss_cold (``make op``, vcm 0.975 V), and sleep_current at ff_hot. An
        op run at ss_cold and vcm 1.2 V gave M1 a VDS of 0.23 V against a VDSAT
        of 0.045 V. It was run once by hand and is not in the committed table.
@@ -39,13 +39,9 @@ Findings on the plan
        is isolated in sleep by the M3, M4 and M6 headers, the M5 and M7 drain
        switches and, since M3 below, the output switch outside the loop.
      - unity_gain_bandwidth and phase_margin at vcm 0.75, 0.975 and 1.2 V at
-       every corner (``signoff run``). A one-off run of the loop and dcgain
-       benches at four crossings (ff at 1.62 V and 85 C with R and C low, ss
-       at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and
-       C high, ss at 1.62 V and 85 C with R and C high), at the three vcm
-       values, gave at least 12.9 MHz, 63.1 deg and 68.0 dB. It was made with
-       ``signoff sim`` from a configuration of those corners that is kept
-       outside the project, and is not part of CI.
+       every corner (``signoff run``), and the loop and dcgain benches at the
+       corner crossings of doc/crossings.rst (``make crossings``, outside
+       CI).
    * - R3
      - Footers under M5 and M7 but none under M8 cut the mirrored currents by
        about 35%, and GBW at ss_cold falls below 10 MHz.
@@ -53,7 +49,7 @@ Findings on the plan
      - M8 has its own switch (nfet_01v8 W=1 L=0.15), and the M5 and M7
        switches are 4 and 16 times it, at the same current density. Since
        V6 all three sit in the drains.
-     - unity_gain_bandwidth at ss_cold (10.8 MHz on the extracted core),
+     - unity_gain_bandwidth at ss_cold (10.96 MHz on the extracted core),
        active_current (60.0 uA at tt) and the operating-point table
        (``make op``).
    * - R4
@@ -238,9 +234,9 @@ another run is named.
      - The switch is outside the loop, in series with the ADC's 200 ohm, so
        the loop needs no change to Rz. A wake awake at 1.2 V before its sleep
        and the loop rows at vcm 0.9 V are added.
-     - wake_from_high (0.78 us at ss_cold), the held rows from 1.2 V,
-       unity_gain_bandwidth_mid and phase_margin_mid (10.98 MHz at ss_cold,
-       60.3 deg at ff_hot).
+     - wake_from_high (0.80 us at ss_cold), the held rows from 1.2 V,
+       unity_gain_bandwidth_mid and phase_margin_mid (11.12 MHz at ss_cold,
+       60.8 deg at ff_hot).
    * - V5
      - RST_N while awake gives no PD edge, and the hold switch opened before
        AMP_EN fell.

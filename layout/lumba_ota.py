@@ -392,13 +392,14 @@ def resistor(d, x0, y0, length):
 
 
 # cap_mim_m3_1, bottom plate on met3 and top plate on met4
-def capacitor(d, x0, y0, side):
+def capacitor(d, x0, y0, width, height):
     # plate margins and contact array as the kit's own device generator draws them
-    d.box("capm", x0, y0, x0 + side, y0 + side)
-    d.box("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
-    d.box("met4", x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
-    d.cuts("via3", x0 + 0.4, y0 + 0.4, x0 + side - 0.4, y0 + side - 0.4)
-    return (x0, y0, x0 + side, y0 + side)
+    x1, y1 = x0 + width, y0 + height
+    d.box("capm", x0, y0, x1, y1)
+    d.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    d.box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+    d.cuts("via3", x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
+    return (x0, y0, x1, y1)
 
 
 def draw():
@@ -413,7 +414,7 @@ def draw():
 
     # compensation
     rz = resistor(d, 29.5, 10.08, 23.0)
-    cc = capacitor(d, 32.5, 7.5, 27.0)
+    cc = capacitor(d, 32.5, 7.5, 31.0, 27.0)
 
     # trunk positions in the left column
     x_tail, x_mir, x_x, x_src3, x_src4 = 20.4, 14.6, 16.6, 11.0, 13.0

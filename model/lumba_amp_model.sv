@@ -11,13 +11,13 @@ module lumba_amp_model #(
   parameter real T_REF_NS          = 114.2,
   parameter real T_LINE_NS         = 260.1,
   parameter real T_SWITCH_NS       = 3.75,
-  parameter real SLEW_RISE_V_US    = 6.17,
-  parameter real SLEW_FALL_V_US    = 6.25,
-  parameter real F_C_MHZ           = 14.18,
+  parameter real SLEW_RISE_V_US    = 5.50,
+  parameter real SLEW_FALL_V_US    = 5.56,
+  parameter real F_C_MHZ           = 14.54,
   parameter real VOS_MV            = -0.068,
-  parameter real SLEW_RELEASE_V_US = 80.8,
-  parameter real V_KICK_MV         = 40.9,
-  parameter real T_KICK_NS         = 45.8,
+  parameter real SLEW_RELEASE_V_US = 81.4,
+  parameter real V_KICK_MV         = 28.1,
+  parameter real T_KICK_NS         = 52.6,
 
   parameter real STEP_NS           = 0.25
 ) (

@@ -22,9 +22,10 @@ SETTLED = 0.01
 FINAL_SPAN = 0.1e-6
 
 # errors of the output between which its recovery after release is fitted
-# The output leaves them for the last time after the loop's own ringing has
-# died away at tt, ss_cold and ff_hot, and they bracket the 1 mV band of the
-# wake, so the fitted tail is right where the wake is judged.
+# They bracket the 1 mV band of the wake, so the fitted tail is right where the
+# wake is judged. Where the output crosses its final value and its last
+# excursion stays under KICK_HIGH (ss_cold), the fit runs from that
+# excursion's peak instead.
 KICK_HIGH = 1.5e-3
 KICK_LOW = 0.5e-3
 
@@ -142,7 +143,9 @@ def release_figures(table):
     last RELEASE rise. The rise is taken from there as step_slew takes it. The
     output's error from its final value then decays as
     v_kick exp(-(t - t_on) / t_kick), fitted through the last instants at which
-    it leaves KICK_HIGH and KICK_LOW, with v_kick in mV and t_kick in ns.
+    it leaves KICK_HIGH and KICK_LOW, with v_kick in mV and t_kick in ns. The
+    fit keeps to the error's last excursion to one side of the final value, and
+    runs from the excursion's peak where that stays under KICK_HIGH.
     """
     table = columns(table, ["time", "v(release)", "v(xdut.amp_en)", "v(xdut.amp_en_b)", "v(vout)"])
     t, vout = table["time"], table["v(vout)"]
@@ -155,17 +158,27 @@ def release_figures(table):
 
     final = average(t, vout, stop - FINAL_SPAN, stop)
     times, error = segment(t, vout - final, on, stop)
-    high = on + settle_time(times, error, on, KICK_HIGH, 0.0)
     low = on + settle_time(times, error, on, KICK_LOW, 0.0)
-    sign = np.sign(value_at(times, error, high))
-    _, recovery = segment(times, error, high, low)
-    if not np.all(sign * recovery > 0):
-        raise ValueError("the output's error changes sign between "
-                         f"{KICK_HIGH * 1e3:g} and {KICK_LOW * 1e3:g} mV")
-    t_kick = (low - high) / math.log(KICK_HIGH / KICK_LOW)
+    if not low > on:
+        raise ValueError(f"the output is within {KICK_LOW * 1e3:g} mV when the switch closes")
+    sign = np.sign(value_at(times, error, low))
+
+    # the last excursion starts where the error last changed sign
+    turns = [time for rising in (True, False) for time in crossing_times(times, error, 0.0, rising) if time < low]
+    start = max(turns, default=on)
+    tail_times, tail = segment(times, sign * error, start, low)
+    if np.max(tail) > KICK_HIGH:
+        high = on + settle_time(times, error, on, KICK_HIGH, 0.0)
+        level = KICK_HIGH
+    else:
+        high = float(tail_times[np.argmax(tail)])
+        level = float(np.max(tail))
+    if not (level > KICK_LOW and low > high):
+        raise ValueError(f"the output's last excursion does not pass {KICK_LOW * 1e3:g} mV")
+    t_kick = (low - high) / math.log(level / KICK_LOW)
     return {
         "slew_release_v_us": slew * 1e-6,
-        "v_kick_mv": float(sign) * KICK_HIGH * math.exp((high - on) / t_kick) * 1e3,
+        "v_kick_mv": float(sign) * level * math.exp((high - on) / t_kick) * 1e3,
         "t_kick_ns": t_kick * 1e9,
     }
 

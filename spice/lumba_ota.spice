@@ -37,10 +37,10 @@ XM7 DRAIN7 VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=16 ad=9.28 as
 XMF7 OUT AMP_EN DRAIN7 VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * compensation
-* 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2 and ff_hot keeps 61 deg
+* 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2, near the crossover for phase
 XRZ X ZC VSSA sky130_fd_pr__res_high_po W=0.69 L=23 mult=1
-* 1.45 pF, gm1/Cc = 12.6 MHz at tt, lifted to a 16 MHz crossover by the Rz zero
-XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 mult=1
+* 1.67 pF, gm1/Cc = 11 MHz at tt, lifted to a 14 MHz crossover by the Rz zero, 58 deg at ff_hot
+XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=31 L=27 mult=1
 
 * dummy, shorted, end of the first mirror island
 XMD2 MIR MIR MIR SRC3 sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87

@@ -2,6 +2,8 @@ import os
 import sys
 import unittest
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
@@ -137,12 +139,22 @@ class ReleaseTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             model_figures.release_figures(table)
 
-    def test_error_changing_sign_in_its_recovery_fails(self):
-        table = read_table(case("model_release.dat"))
-        table["v(vout)"] = table["v(vout)"].copy()
-        table["v(vout)"][table["v(vout)"] == 1.2015] = 1.199
-        with self.assertRaises(ValueError):
-            model_figures.release_figures(table)
+    # the output rises at 50 V/us to 10 mV short of 1.2 V, creeps up, crosses
+    # 1.2 V between 120 and 130 ns after the switch closes, and then falls on
+    # 6 mV exp(-(t - 1.0055 us) / 80 ns) from 1.18 mV, under KICK_HIGH
+    def test_known_release_across_final_value(self):
+        figures = model_figures.release_figures(read_table(case("model_release_cross.dat")))
+        self.assertAlmostEqual(figures["slew_release_v_us"], 50.0, delta=0.05)
+        self.assertAlmostEqual(figures["v_kick_mv"], 6.0, delta=0.01)
+        self.assertAlmostEqual(figures["t_kick_ns"], 80.0, delta=0.01)
+
+    def test_known_release_across_final_value_from_above(self):
+        table = read_table(case("model_release_cross.dat"))
+        near = table["v(vout)"] > 1.1
+        table["v(vout)"] = np.where(near, 2.4 - table["v(vout)"], table["v(vout)"])
+        figures = model_figures.release_figures(table)
+        self.assertAlmostEqual(figures["v_kick_mv"], -6.0, delta=0.01)
+        self.assertAlmostEqual(figures["t_kick_ns"], 80.0, delta=0.01)
 
     def test_no_release_fails(self):
         table = read_table(case("model_release.dat"))
