@@ -12,9 +12,12 @@ other blocks as schematics, by::
 which runs ``signoff sim sweeps/crossings.toml startup loop dcgain wake supply``
 at the fifteen corners of sweeps/crossings.toml (all rows of
 signoff/lumba.toml, mismatch left out) and leaves its log in
-build/sweeps/crossings.log. The run took 31 minutes on seven cores. The startup
-bench covers the reference and bias, loop and dcgain the OTA, and wake and
-supply the hold block and the sequencer in the whole circuit.
+build/sweeps/crossings.log. The run took 62 minutes on four workers, beside
+the held-error sweep of the design notes. The startup bench covers the
+reference and bias, loop and dcgain the OTA, and wake and supply the hold block
+and the sequencer in the whole circuit. The record is of the design with Cc at
+1.67 pF and the loop measured by double injection, and replaces an earlier one
+made with a voltage probe alone and Cc at 1.45 pF.
 
 Corners
 -------
@@ -120,165 +123,167 @@ are for the specification's wake after 100 us of sleep entered at 0.75 V.
    * - ss_cold_rc_low
      - 0.165
      - 73.8
-     - 14.85
-     - 67.5
-     - 0.726
-     - 0.825
-     - 0.835
-     - 3.53
+     - 14.86
+     - 67.0
+     - 0.735
+     - 0.816
+     - 0.821
+     - 3.58
      - 59.9
    * - ff_hot_rc_high
      - 0.180
      - 71.4
-     - 10.59
-     - 71.7
-     - 0.747
-     - 0.804
-     - 0.761
-     - 9.46
+     - 10.84
+     - 69.3
+     - 0.682
+     - 0.869
+     - 0.718
+     - 11.59
      - 57.7
    * - ff_hot_low
      - 0.166
      - 71.8
-     - 12.85
-     - 59.3
-     - 0.734
-     - 0.817
-     - 0.825
-     - 6.40
+     - 12.77
+     - 59.8
+     - 0.744
+     - 0.807
+     - 0.816
+     - 7.64
      - 73.8
    * - ss_hot
      - 0.205
      - 73.3
-     - 10.82
-     - 74.3
-     - 0.793
-     - 0.758
-     - 0.766
-     - 3.38
+     - 11.08
+     - 71.8
+     - 0.804
+     - 0.747
+     - 0.745
+     - 3.31
      - 57.3
    * - ff_cold
      - 0.137
      - 71.6
-     - 14.89
-     - 62.9
-     - 0.681
-     - 0.870
-     - 0.785
-     - 2.54
+     - 14.96
+     - 62.1
+     - 0.685
+     - 0.866
+     - 0.752
+     - 2.78
      - 62.8
    * - sf_low_cold
      - 0.183
      - 70.6
-     - 12.31
-     - 76.6
-     - 0.723
-     - 0.828
-     - 0.813
-     - 3.60
+     - 12.35
+     - 75.0
+     - 0.728
+     - 0.823
+     - 0.781
+     - 3.64
      - 49.0
    * - sf_low_hot
-     - 0.186
+     - 0.185
      - 72.6
-     - 12.22
-     - 70.4
-     - 0.752
-     - 0.799
-     - 0.804
-     - 4.33
+     - 12.37
+     - 69.0
+     - 0.763
+     - 0.788
+     - 0.790
+     - 4.68
      - 63.9
    * - sf_high_cold
-     - 0.154
+     - 0.153
      - 71.4
-     - 14.54
-     - 74.6
-     - 0.686
-     - 0.865
-     - 0.757
-     - 2.81
+     - 15.02
+     - 71.2
+     - 0.646
+     - 0.905
+     - 0.707
+     - 3.00
      - 54.4
    * - sf_high_hot
      - 0.165
      - 72.8
-     - 13.63
-     - 68.6
-     - 0.726
-     - 0.825
-     - 0.828
-     - 6.04
+     - 14.03
+     - 66.2
+     - 0.732
+     - 0.819
+     - 0.804
+     - 6.71
      - 68.3
    * - fs_low_cold
      - 0.180
      - 74.6
-     - 11.20
-     - 69.2
-     - 0.755
-     - 0.796
+     - 11.16
+     - 68.9
      - 0.766
-     - 2.71
+     - 0.785
+     - 0.723
+     - 2.87
      - 49.2
    * - fs_low_hot
      - 0.186
      - 71.4
      - 10.96
-     - 64.6
-     - 0.777
-     - 0.774
-     - 0.788
-     - 5.36
+     - 64.4
+     - 0.789
+     - 0.762
+     - 0.773
+     - 6.11
      - 64.0
    * - fs_high_cold
      - 0.152
      - 71.6
-     - 12.48
-     - 67.5
-     - 0.702
-     - 0.849
-     - 0.693
-     - 3.52
+     - 12.63
+     - 65.7
+     - 0.700
+     - 0.852
+     - 0.643
+     - 3.69
      - 54.8
    * - fs_high_hot
      - 0.165
      - 70.7
-     - 11.83
-     - 63.2
-     - 0.739
-     - 0.812
+     - 11.95
+     - 62.0
+     - 0.747
      - 0.804
-     - 3.57
+     - 0.776
+     - 4.79
      - 68.6
    * - ss_cold_vddd_high
      - 0.200
      - 73.8
-     - 10.81
-     - 81.2
-     - 0.763
-     - 0.788
-     - 0.738
-     - 3.47
+     - 10.96
+     - 79.0
+     - 0.766
+     - 0.785
+     - 0.690
+     - 3.61
      - 43.9
    * - ff_hot_vddd_low
      - 0.149
      - 71.9
-     - 13.90
+     - 13.95
      - 58.5
-     - 0.709
-     - 0.842
-     - 0.865
-     - 6.53
+     - 0.718
+     - 0.833
+     - 0.850
+     - 7.77
      - 78.6
 
-The smallest margins are in the loop. The crossover falls to 10.59 MHz at
+The smallest margins are in the loop. The crossover falls to 10.84 MHz at
 ff_hot_rc_high, where the high resistor lowers the reference current and the
-high Cc lowers gm1/Cc, and to 10.8 MHz at ss_hot and ss_cold_vddd_high, all at
-vcm = 0.75 V. The phase margin is smallest at ff_hot_vddd_low (58.5 deg, the
-same as ff_hot, since VDDD does not reach the OTA) and at ff_hot_low
-(59.3 deg). The wake from a sleep entered at 1.2 V is slowest at ss_hot
-(0.795 us). ss_hot is also where the amplifier's own part of the wake is
-longest, 237 ns from 0.75 V and 239 ns from 1.2 V, against the 250 ns of its
-budget in the held-error limits (design notes). The held errors stayed inside
+high Cc lowers gm1/Cc, and to 10.96 MHz at ss_cold_vddd_high and fs_low_hot,
+all at vcm = 0.75 V. The phase margin is smallest at ff_hot_vddd_low (58.5 deg,
+the same as ff_hot, since VDDD does not reach the OTA) and at ff_hot_low
+(59.8 deg). The wake from a sleep entered at 1.2 V is slowest at ss_hot
+(0.816 us). ss_hot is also where the amplifier's own part of the wake is
+longest, 248 ns from 0.75 V and 260 ns from 1.2 V. The second is 10 ns over
+the 250 ns of the budget behind the held-error limits (design notes). That
+budget is the architecture's and no row judges it, and the wake there still
+settles 1.18 us inside the specification's 2 us. The held errors stayed inside
 their rows' limits at every crossing (VBN_S -88 mV, mirror +576 mV, Cc
--265 mV at worst), and the sleep-entry order was kept with at least 3.8 ns
+-233 mV at worst), and the sleep-entry order was kept with at least 3.8 ns
 and 8.8 ns at ff_cold. The wake after power-up reset overshoots by up to
-1.17 V at fs_high_cold (printed, not judged) and still leaves 0.69 us between
+1.17 V at fs_high_cold (printed, not judged) and still leaves 0.64 us between
 settling and READY.

@@ -151,15 +151,17 @@ Only positive errors of the mirror were produced, even by a negative charge,
 so the negative side of its limit is set to the same magnitude without a run
 behind it. The negative side of the Cc limit is shown at tt and ff_hot, and at
 ss_cold only to -257 mV. At tt no tested error took the amplifier's part above
-191 ns. Note that the corner crossings put the amplifier's part at 237 to
-239 ns at ss_hot with the errors that sleep leaves there (doc/crossings.rst),
-so its margin to the 250 ns budget is smallest at that crossing.
+191 ns. Note that the corner crossings put the amplifier's part at 248 ns
+from 0.75 V and 260 ns from 1.2 V at ss_hot, with the errors that sleep leaves
+there (doc/crossings.rst). The second is 10 ns over the 250 ns budget, and the
+wake still settles in 0.82 us. The budget is the architecture's, and no row
+judges it.
 
 **Overshoot after release.** The release still kicks VOUT when the held
 nodes are far from their operating points. The wake after power-up reset,
 which starts with every island at its leakage balance, overshoots by 0.91 V at
 ff_hot on its way to 0.75 V, and the wake from a sleep entered at 1.2 V
-overshoots by 0.53 V at ss_cold. Every wake still settles within 0.8 us. The
+overshoots by 0.53 V at ss_cold. Every wake still settles within 0.81 us. The
 overshoot is printed by the wake bench for every wake, and no row judges it.
 
 Reference and bias

@@ -69,7 +69,7 @@ Findings on the plan
      - The BIAS state was kept at 32 cycles until the startup bench showed
        0.20 us at ss_cold. The counts are now 8 cycles of BIAS, 8 of CONNECT
        and READY at 48.
-     - startup_time (0.20 us at ss_cold) and wake at ss_cold (0.76 us), both
+     - startup_time (0.20 us at ss_cold) and wake at ss_cold (0.77 us), both
        ``signoff run``.
    * - R6
      - A retention limit taken from a 2 mV droop would turn the 100 us wake
@@ -136,7 +136,7 @@ Second review cases
      - The precharge output is gone. Every wake has a CONNECT state, in which
        the hold switch is closed while the OTA is still off, before release.
      - cold_ready_after_settle on the wake after power-up reset (margin
-       0.74 us at ss_cold, ``signoff run``).
+       0.69 us at ss_cold, ``signoff run``).
 
 Review of the first cut
 -----------------------
@@ -165,7 +165,7 @@ another run is named.
        PD seen low), no state kept through sleep. The wake bench stops CLK from
        the PD rise to the PD fall.
      - wake, ready_time, cold_ready_after_settle and reset_ready_after_settle
-       at every corner (settling 0.71 to 0.76 us, READY at 1.55 us), and
+       at every corner (settling 0.72 to 0.77 us, READY at 1.55 us), and
        the logic bench (logic_bench) with CLK stopped and restarted at points through sleep.
    * - M2
      - The sleep current leaves out the sequencer, whose 33 flops and 140
@@ -187,7 +187,7 @@ another run is named.
        X still drift by leakage through the input pair. Their limits come
        from the amplifier's settling budget after release (design notes).
      - held_vbn, held_mirror and held_cc at every corner, for sleeps entered
-       at 0.75 V and at 1.2 V (worst -88, +527 and -265 mV), and
+       at 0.75 V and at 1.2 V (worst -88, +527 and -233 mV), and
        ``make hold-sensitivity``.
    * - M4
      - The release kicks VOUT far past its final value (1.78 V on the way to
@@ -196,7 +196,7 @@ another run is named.
      - The output switch keeps the load off OUT until release. The wake
        bench prints the overshoot of every wake. The wake after reset still
        overshoots by 0.91 V at ff_hot and the wake from 1.2 V by 0.53 V at
-       ss_cold, with settling inside 0.8 us. No row judges overshoot.
+       ss_cold, with settling inside 0.81 us. No row judges overshoot.
      - wake (overshoot_mv, cold_overshoot_mv, reset_overshoot_mv printed).
    * - M5
      - The wake time is set by a wait, not by the amplifier.

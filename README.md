@@ -40,18 +40,18 @@ Every figure below is from `signoff run signoff/lumba.toml`, whose spec table is
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 71.9 dB | ff_hot, vcm 0.75 V | extracted core, dcgain bench |
-| unity-gain bandwidth, vcm 0.75 to 1.2 V | at least 10 MHz | 10.8 MHz | ss_cold, vcm 0.75 V | extracted core, loop bench |
-| phase margin, vcm 0.75 to 1.2 V | at least 55 deg | 58.5 deg | ff_hot, vcm 1.2 V | extracted core, loop bench |
-| unity-gain bandwidth and phase margin at vcm 0.9 V | at least 10 MHz, 55 deg | 11.0 MHz, 60.3 deg | ss_cold, ff_hot | extracted core, loop bench |
-| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.76 us | ss_cold | extracted core, wake bench |
+| unity-gain bandwidth, vcm 0.75 to 1.2 V | at least 10 MHz | 10.96 MHz | ss_cold, vcm 0.75 V | extracted core, loop bench |
+| phase margin, vcm 0.75 to 1.2 V | at least 55 deg | 58.5 deg | ff_hot, vcm 1.2 V | extracted core, loop bench (double injection) |
+| unity-gain bandwidth and phase margin at vcm 0.9 V | at least 10 MHz, 55 deg | 11.1 MHz, 60.8 deg | ss_cold, ff_hot | extracted core, loop bench |
+| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.77 us | ss_cold | extracted core, wake bench |
 | READY after PD release | at most 2.5 us | 1.55 us | every corner | extracted core, wake bench |
-| READY less settling | at least 0 | 0.79 us | ss_cold | extracted core, wake bench |
-| READY less settling, wake after power-up reset | at least 0 | 0.74 us | ss_cold | extracted core, wake bench |
-| READY less settling, wake after RST_N while awake | at least 0 | 0.78 us | ss_cold | extracted core, wake bench |
-| wake-up from a sleep entered at 1.2 V, to 0.75 V | at most 2 us | 0.78 us | ss_cold | extracted core, wake bench |
+| READY less settling | at least 0 | 0.78 us | ss_cold | extracted core, wake bench |
+| READY less settling, wake after power-up reset | at least 0 | 0.69 us | ss_cold | extracted core, wake bench |
+| READY less settling, wake after RST_N while awake | at least 0 | 0.75 us | ss_cold | extracted core, wake bench |
+| wake-up from a sleep entered at 1.2 V, to 0.75 V | at most 2 us | 0.80 us | ss_cold | extracted core, wake bench |
 | held error of VBN_S at PD release | -600 to +500 mV | -88 mV | ff_hot, from 1.2 V | extracted core, wake bench |
 | held error of the load mirror's VGS | -850 to +850 mV | +527 mV | tt | extracted core, wake bench |
-| held error across Cc | -500 to +300 mV | -265 mV | ff_hot | extracted core, wake bench |
+| held error across Cc | -500 to +180 mV | -233 mV | ff_hot | extracted core, wake bench |
 | sleep-entry order, hold switch after AMP_EN, bias after hold switch | at least 0 | 5.7 ns, 10.3 ns | ff_hot | extracted core, wake bench |
 | reference start-up to 1% | at most 1 us | 0.20 us | ss_cold | schematic, startup bench |
 | reference start-up, 30 mismatch samples | at most 1 us | 0.19 us | tt | schematic, startup bench |
@@ -59,15 +59,15 @@ Every figure below is from `signoff run signoff/lumba.toml`, whose spec table is
 | sleep current, VDDA and VDDD, CLK running | at most 100 nA | 11.6 nA (VDDA 0.9, VDDD 10.7) | ff_hot | extracted core and routed sequencer, supply bench |
 | active current, VDDA and VDDD | at most 160 uA | 60.0 uA (VDDA 59.5, VDDD 0.5) | tt | extracted core, supply bench |
 | offset sigma, 30 mismatch samples | at most 3 mV | 0.95 mV | tt | extracted core, offset bench |
-| wake-up, stretch | at most 1 us | 0.76 us | ss_cold | extracted core, wake bench |
+| wake-up, stretch | at most 1 us | 0.77 us | ss_cold | extracted core, wake bench |
 | input noise at 100 kHz, stretch | at most 40 nV/rtHz | 24.4 nV/rtHz | ff_hot | extracted core, noise bench (.noise estimate) |
-| model wake-up against the transistors | at most 15% | 1.2% | tt | model against the whole circuit, model bench |
+| model wake-up against the transistors | at most 15% | 0.9% | tt | model against the whole circuit, model bench |
 | sequencer bench failures around the model | 0 | 0 | | RTL and model in Icarus, logic bench |
 | unknown outputs after reset | 0 | 0 | | RTL and model in Icarus, logic bench |
 | routing and antenna violations | 0 | 0 | | routed sequencer, flow bench |
 | setup and hold slack, slow and fast, 5% derate | at least 0 | 3.75 ns, 0.13 ns | slow, fast | routed sequencer, flow bench |
 
-The OTA core alone is judged by `signoff run signoff/lumba_ota.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Magic and netgen, and a phase margin of at least 55 deg in its own unity-gain bench on the extracted netlist (59.8 deg at ff_hot). Its area is 2926 um2. The specification asks for the offset from a schematic mismatch run: `signoff sim signoff/lumba.toml offset --corner tt --schematic` gives a sigma of 1.28 mV over the same 30 seeds, against 0.95 mV with the extracted core that `signoff run` simulates.
+The OTA core alone is judged by `signoff run signoff/lumba_ota.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Magic and netgen, and a phase margin of at least 55 deg in its own unity-gain bench on the extracted netlist (58.9 deg at ff_hot). Its area is 3121 um2. The specification asks for the offset from a schematic mismatch run: `signoff sim signoff/lumba.toml offset --corner tt --schematic` gives a sigma of 1.28 mV over the same 30 seeds, against 0.95 mV with the extracted core that `signoff run` simulates.
 
 The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value, the currents split between VDDA and VDDD, the wake-up sequence and the main curves. Its table and plots are generated by scripts/datasheet.py (`make datasheet`) from the runs above.
 
