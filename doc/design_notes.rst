@@ -374,9 +374,11 @@ tt, 0.1% at ss_cold and 1.3% at ff_hot
 **Stimulus kept twice.** The model testbench repeats the PD, RST_N, CLK and
 load-reset timings of the wake deck by hand, and reads only vhold and vwake
 from it, so a change to the wake deck's sources must be made in the model
-testbench too. Its parameter defaults also repeat the model's, because Icarus
-sets parameters only on the top module. Both copies were left, as neither
-could be derived from the other without a generated file.
+testbench too. That copy was left, as neither could be derived from the
+other without a generated file. The testbench once also repeated the model's
+parameter defaults, because Icarus sets parameters only on the top module.
+Both now take them from the package lumba_amp_model_defaults, which heads the
+model's own file.
 
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
 systematic offset of the circuit, about -0.07 mV at every corner. A top-level

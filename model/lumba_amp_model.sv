@@ -1,25 +1,45 @@
 `timescale 1ns / 1ps
 
-module lumba_amp_model #(
-  parameter int  N0 = 8,
-  parameter int  N1 = 16,
-  parameter int  N2 = 48,
+package lumba_amp_model_defaults;
+  parameter int  N0                = 8;
+  parameter int  N1                = 16;
+  parameter int  N2                = 48;
 
   // block figures at one corner
   // The defaults are the model bench's figures at tt (signoff sim
   // signoff/lumba.toml model --corner tt), on the extracted OTA core.
-  parameter real T_REF_NS          = 114.2,
-  parameter real T_LINE_NS         = 260.1,
-  parameter real T_SWITCH_NS       = 3.75,
-  parameter real SLEW_RISE_V_US    = 5.50,
-  parameter real SLEW_FALL_V_US    = 5.56,
-  parameter real F_C_MHZ           = 14.54,
-  parameter real VOS_MV            = -0.068,
-  parameter real SLEW_RELEASE_V_US = 81.4,
-  parameter real V_KICK_MV         = 28.1,
-  parameter real T_KICK_NS         = 52.6,
+  parameter real T_REF_NS          = 114.2;
+  parameter real T_LINE_NS         = 260.1;
+  parameter real T_SWITCH_NS       = 3.75;
+  parameter real SLEW_RISE_V_US    = 5.50;
+  parameter real SLEW_FALL_V_US    = 5.56;
+  parameter real F_C_MHZ           = 14.54;
+  parameter real VOS_MV            = -0.068;
+  parameter real SLEW_RELEASE_V_US = 81.4;
+  parameter real V_KICK_MV         = 28.1;
+  parameter real T_KICK_NS         = 52.6;
 
-  parameter real STEP_NS           = 0.25
+  parameter real STEP_NS           = 0.25;
+endpackage
+
+module lumba_amp_model #(
+  parameter int  N0 = lumba_amp_model_defaults::N0,
+  parameter int  N1 = lumba_amp_model_defaults::N1,
+  parameter int  N2 = lumba_amp_model_defaults::N2,
+
+  // block figures at one corner
+  parameter real T_REF_NS          = lumba_amp_model_defaults::T_REF_NS,
+  parameter real T_LINE_NS         = lumba_amp_model_defaults::T_LINE_NS,
+  parameter real T_SWITCH_NS       = lumba_amp_model_defaults::T_SWITCH_NS,
+  parameter real SLEW_RISE_V_US    = lumba_amp_model_defaults::SLEW_RISE_V_US,
+  parameter real SLEW_FALL_V_US    = lumba_amp_model_defaults::SLEW_FALL_V_US,
+  parameter real F_C_MHZ           = lumba_amp_model_defaults::F_C_MHZ,
+  parameter real VOS_MV            = lumba_amp_model_defaults::VOS_MV,
+  parameter real SLEW_RELEASE_V_US = lumba_amp_model_defaults::SLEW_RELEASE_V_US,
+  parameter real V_KICK_MV         = lumba_amp_model_defaults::V_KICK_MV,
+  parameter real T_KICK_NS         = lumba_amp_model_defaults::T_KICK_NS,
+
+  parameter real STEP_NS           = lumba_amp_model_defaults::STEP_NS
 ) (
   input  real  vin,
   input  real  vload,
