@@ -1,5 +1,6 @@
 lumba dc gain, open loop with a dc servo
 .include spice/lumba_amp.spice
+.param lp=0
 .param vcm=0.975
 
 * supply and controls in the ready state
@@ -12,11 +13,13 @@ VREL REL_S 0 {vdd}
 RREL REL_S RELEASE 1k
 VCON CON_S 0 {vdd}
 RCON CON_S CONNECT 1k
+VFULL FULL_S 0 {vdd*(1-lp)}
+RFULL FULL_S FULL 1k
 
 * input from 1 kohm, servo closes the loop at dc only
 VIN IN_S 0 {vcm} ac 1
 RIN IN_S INP 1k
-XDUT VDDA 0 INP INN OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP INN OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 RSERVO OUT INN 1g
 CSERVO INN 0 1
 

@@ -1,5 +1,6 @@
 lumba input offset in unity gain
 .include spice/lumba_amp.spice
+.param lp=0
 
 * supply and controls in the ready state
 VDD VDDA 0 {vdd}
@@ -11,11 +12,13 @@ VREL REL_S 0 {vdd}
 RREL REL_S RELEASE 1k
 VCON CON_S 0 {vdd}
 RCON CON_S CONNECT 1k
+VFULL FULL_S 0 {vdd*(1-lp)}
+RFULL FULL_S FULL 1k
 
 * unity gain at 0.975 V from 1 kohm
 VIN IN_S 0 0.975
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 
 * adc sampling load
 RL VOUT OL 200

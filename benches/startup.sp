@@ -10,9 +10,11 @@ RENBA ENBA_DRV ENBA 1k
 XIREFA IA 0 VBPA ENA ENBA lumba_iref
 XBIASA VDDA 0 VBPA VBNA ENA ENBA lumba_bias
 
-* ota tail and sink gates, and the line to them
-XTAILA 0 VBNA 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSINKA 0 VBNA 0 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* the OTA off, with its master M8 on the line and VBN_S tied to it, so that the
+* master sees the gates of the tail and sink as when the hold switch is closed
+VCMA CMA 0 0
+XOTAA VDDA 0 CMA CMA OUTA VBNA VBNA ENA 0 VDDA 0 lumba_ota
+ROUTA OUTA 0 1meg
 CLINEA VBNA 0 50f
 
 * copy B, supply ramp over 100 us, enabled throughout
@@ -22,8 +24,9 @@ RENB VDDB ENB 1k
 RENBB ENBB 0 1k
 XIREFB IB 0 VBPB ENB ENBB lumba_iref
 XBIASB VDDB 0 VBPB VBNB ENB ENBB lumba_bias
-XTAILB 0 VBNB 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSINKB 0 VBNB 0 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+VCMB CMB 0 0
+XOTAB VDDB 0 CMB CMB OUTB VBNB VBNB ENB 0 VDDB 0 lumba_ota
+ROUTB OUTB 0 1meg
 CLINEB VBNB 0 50f
 
 .save i(VIREFA) i(VIREFB) v(ENA)

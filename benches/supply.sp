@@ -2,12 +2,13 @@ lumba supply current awake and asleep, sequencer as the kit's cells
 .include spice/lumba_amp.spice
 .include $ROOT/build/seq/lumba_seq_cells.spice
 .param tclk=31.25n
+.param lp=0
 
 * supplies
 VDD VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 
-* 32 MHz clock running through sleep, reset, power-down from 10 us
+* 32 MHz clock running through sleep, reset, power-down from 10 us, speed set by lp
 VCLK CLK_S 0 pulse(0 {vddd} 10n 100p 100p {tclk/2-100p} {tclk})
 RCLK CLK_S CLK 100
 CCLK CLK 0 2f
@@ -15,15 +16,17 @@ VRST RST_S 0 pwl(0 0 200n 0 201n {vddd})
 RRST RST_S RST_N 1k
 VPD PD_S 0 pwl(0 {vddd} 500n {vddd} 501n 0 10u 0 10.001u {vddd})
 RPD PD_S PD 1k
+VLP LP_S 0 {vddd*lp}
+RLP LP_S LP 1k
 
 * sequencer
-XSEQ CLK RST_N PD BIAS_EN CONNECT RELEASE READY VDDD 0 lumba_seq_cells
+XSEQ CLK RST_N PD LP BIAS_EN CONNECT RELEASE FULL READY VDDD 0 lumba_seq_cells
 CREADY READY 0 5f
 
 * input at mid range, load reset in sleep
 VIN IN_S 0 0.975
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 RL VOUT OL 200
 CL OL 0 2p
 VRES RES_S 0 pwl(0 0 20u 0 20.001u {vdd})

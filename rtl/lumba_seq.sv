@@ -1,21 +1,24 @@
 module lumba_seq #(
   parameter int N0 = 8,
   parameter int N1 = 16,
-  parameter int N2 = 48
+  parameter int N2 = 48,
+  parameter int N2L = 64
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic pd,
+  input  logic lp,
   output logic bias_en,
   output logic connect,
   output logic release_hold,
+  output logic full,
   output logic ready
 );
 
-  localparam int CountWidth = $clog2(N2 + 1);
+  localparam int CountWidth = $clog2((N2 > N2L ? N2 : N2L) + 1);
 
-  if (!(N0 > 0 && N0 < N1 && N1 < N2)) begin : check_counts
-    $error("lumba_seq needs 0 < N0 < N1 < N2");
+  if (!(N0 > 0 && N0 < N1 && N1 < N2 && N1 < N2L)) begin : check_counts
+    $error("lumba_seq needs 0 < N0 < N1 < N2 and N1 < N2L");
   end
 
   logic                  clear;
@@ -58,6 +61,13 @@ module lumba_seq #(
   assign awake   = ~pd_sync[1];
   assign bias_en = awake;
 
+  // speed, taken from lp at the edge where the synchroniser first reads pd low
+  // and kept until the next clear, so a change of lp takes effect at the next wake
+  always_ff @(posedge clk_gated or posedge clear) begin
+    if (clear)                    full <= 1'b0;
+    else if (pd_sync == 2'b10)    full <= ~lp;
+  end
+
   // wake counter and outputs
   // The outputs are only ever set until the next clear, and the clock stops
   // with ready, so the counter needs no limit of its own.
@@ -71,7 +81,7 @@ module lumba_seq #(
       count <= count + 1'b1;
       if (count == CountWidth'(N0 - 1)) connect      <= 1'b1;
       if (count == CountWidth'(N1 - 1)) release_hold <= 1'b1;
-      if (count == CountWidth'(N2 - 1)) ready        <= 1'b1;
+      if (count == CountWidth'((full ? N2 : N2L) - 1)) ready <= 1'b1;
     end
   end
 

@@ -33,7 +33,22 @@ XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd
 XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends lumba_hold_nor
 
-.subckt lumba_hold VDDA VSSA PD BIAS_EN_IN CONNECT_IN RELEASE_IN VBN_M VBN_S OUT VOUT BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B
+.subckt lumba_hold_nor3 A B C Y VDDA VSSA
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, leakage at ff_hot is a tenth of the minimum device's
+XNC Y C VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* series stack of three, six times the nfet width
+XPA MID1 A VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* series stack of three, six times the nfet width
+XPB MID2 B MID1 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* series stack of three, six times the nfet width
+XPC Y C MID2 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+.ends lumba_hold_nor3
+
+.subckt lumba_hold VDDA VSSA PD BIAS_EN_IN CONNECT_IN RELEASE_IN FULL_IN VBN_M VBN_S OUT VOUT BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B AMP_EN_FULL
 
 * release inverted
 XIREL RELEASE_IN RELEASE_B VDDA VSSA lumba_hold_inv
@@ -42,6 +57,13 @@ XIREL RELEASE_IN RELEASE_B VDDA VSSA lumba_hold_inv
 XAMP RELEASE_B PD AMP_ON VDDA VSSA lumba_hold_nor
 XAMPB AMP_ON AMP_EN_B VDDA VSSA lumba_hold_driver
 XAMPD AMP_EN_B AMP_EN VDDA VSSA lumba_hold_driver
+
+* enable of the full-speed segments, the same depth as AMP_EN so that both
+* segments turn on and off together
+XIFULL FULL_IN FULL_B VDDA VSSA lumba_hold_inv
+XFULL RELEASE_B PD FULL_B FULL_ON VDDA VSSA lumba_hold_nor3
+XFULLB FULL_ON AMP_EN_FULL_B VDDA VSSA lumba_hold_driver
+XFULLD AMP_EN_FULL_B AMP_EN_FULL VDDA VSSA lumba_hold_driver
 
 * hold switch gate
 * The switch stays closed until the delayed amplifier enable has fallen, so it
@@ -75,6 +97,7 @@ XSOP OUT AMP_EN_B VOUT VDDA sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 nf=8 ad=5.1 a
 CwHOLD HOLD_ON VSSA 5f
 CwAMP AMP_EN VSSA 10f
 CwAMPB AMP_EN_B VSSA 10f
+CwFULL AMP_EN_FULL VSSA 10f
 CwBIAS BIAS_EN VSSA 10f
 CwBIASB BIAS_EN_B VSSA 10f
 CwVOUT VOUT VSSA 20f

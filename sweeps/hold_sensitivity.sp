@@ -2,6 +2,8 @@ lumba wake-up with charge injected into one held node late in sleep
 .include spice/lumba_amp.spice
 .param tclk=31.25n
 .param vhold=0.75 vwake=1.2
+* speed of the wakes from 110.5 us (lp) and of the wake before the sleep (lphold)
+.param lp=0 lphold=0
 .param qvbn=0 qmir=0 qcc=0
 
 * supply
@@ -19,22 +21,27 @@ RRST RST_S RST_N 1k
 VPD PD_S 0 pwl(0 {vddd} 500n {vddd} 501n 0 10.5u 0 10.501u {vddd} 110.5u {vddd} 110.501u 0)
 RPD PD_S PD 1k
 
+* speed, changed in the middle of the sleep so that it takes effect at the next wake
+VLP LP_S 0 pwl(0 {vddd*lphold} 60u {vddd*lphold} 60.001u {vddd*lp})
+RLP LP_S LP 1k
+
 * sequencer in d_cosim
-ABRIDGE_IN [PD RST_N CLK] [PD_D RST_N_D CLK_D] bridge_in
-ASEQ [PD_D RST_N_D CLK_D] [READY_D RELEASE_D CONNECT_D BIAS_EN_D] seq
-ABRIDGE_OUT [READY_D RELEASE_D CONNECT_D BIAS_EN_D] [READY RELEASE_O CONNECT_O BIAS_EN_O] bridge_out
+ABRIDGE_IN [LP PD RST_N CLK] [LP_D PD_D RST_N_D CLK_D] bridge_in
+ASEQ [LP_D PD_D RST_N_D CLK_D] [FULL_D READY_D RELEASE_D CONNECT_D BIAS_EN_D] seq
+ABRIDGE_OUT [FULL_D READY_D RELEASE_D CONNECT_D BIAS_EN_D] [FULL_O READY RELEASE_O CONNECT_O BIAS_EN_O] bridge_out
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 .model seq d_cosim(simulation="$ROOT/build/seq/lumba_seq_cosim.so" delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
 RBE BIAS_EN_O BIAS_EN 1k
 RCON CONNECT_O CONNECT 1k
 RREL RELEASE_O RELEASE 1k
+RFULL FULL_O FULL 1k
 CREADY READY 0 5f
 
 * input held while awake, stepped in sleep, stepped back during the reset at 114 us
 VIN IN_S 0 pwl(0 {vhold} 20u {vhold} 20.01u {vwake} 114.2u {vwake} 114.21u {vhold})
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 
 * adc sampling load, reset to 0 V by its switch in sleep
 RL VOUT OL 200

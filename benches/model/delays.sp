@@ -1,5 +1,6 @@
 lumba model block run: reference start-up, line charge and output switch
 .include spice/lumba_amp.spice
+.param lp=0
 .param vwake=1.2
 
 * supply
@@ -12,13 +13,15 @@ VBE BE_S 0 pwl(0 0 300n 0 300.1n {vddd})
 RBE BE_S BIAS_EN 1k
 VCON CON_S 0 pwl(0 0 1.5u 0 1.5001u {vddd})
 RCON CON_S CONNECT 1k
+VFULL FULL_S 0 {vdd*(1-lp)}
+RFULL FULL_S FULL 1k
 VREL REL_S 0 pwl(0 0 2.5u 0 2.5001u {vddd})
 RREL REL_S RELEASE 1k
 
 * unity gain from 1 kohm
 VIN IN_S 0 {vwake}
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 
 * adc sampling load
 RL VOUT OL 200

@@ -1,5 +1,6 @@
 lumba model block run: output and line at release, after a sleep with the load reset
 .include spice/lumba_amp.spice
+.param lp=0
 .param vhold=0.75 vwake=1.2
 
 * supply
@@ -15,13 +16,15 @@ VBE BE_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.0625u 0 6.0635u {vddd})
 RBE BE_S BIAS_EN 1k
 VCON CON_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.3125u 0 6.3135u {vddd})
 RCON CON_S CONNECT 1k
+VFULL FULL_S 0 {vdd*(1-lp)}
+RFULL FULL_S FULL 1k
 VREL REL_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.5625u 0 6.5635u {vddd})
 RREL REL_S RELEASE 1k
 
 * input held while awake, stepped to the wake's level in sleep
 VIN IN_S 0 pwl(0 {vhold} 2u {vhold} 2.01u {vwake})
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE lumba_amp
+XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 
 * adc sampling load, reset to 0 V by its switch in sleep
 RL VOUT OL 200
