@@ -147,9 +147,14 @@ def wake_figures(table, reset=False):
         "held_mirror_mv": table["v(xdut.xota.mir)"] - table["v(xdut.xota.src3)"],
         "held_cc_mv": table["v(xdut.xota.zc)"] - table["v(out)"],
     }
+    # and against the level that the main wake settles to, which differs when the speed changes
+    main_end = window_end(main_start)
     for name, signal in held.items():
         awake = average(t, signal, previous_entry - HELD_AVERAGE, previous_entry)
         figures[name] = (value_at(t, signal, main_start) - awake) * 1e3
+    for name, signal in held.items():
+        settled = average(t, signal, main_end - HELD_AVERAGE, main_end)
+        figures[name.replace("_mv", "_final_mv")] = (value_at(t, signal, main_start) - settled) * 1e3
 
     # the amplifier's own part of the main wake, from release to settled
     amp_en = table["v(xdut.amp_en)"]

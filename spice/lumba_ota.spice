@@ -37,20 +37,21 @@ XM5F DRAIN5F VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=5 ad=1.74 a
 XMF5F TAIL AMP_EN_FULL DRAIN5F VSSA sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * second stage
-* ic 14, gm6 = 540 uS at 40 uA puts p2 above twice the crossover with the 2 pF load, L = 1.5 for second-stage gain
-XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=108 L=1.5 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06
-* switch, 5 mV drop at 40 uA, long channel so it cuts the leakage into the reset load in sleep
+* ic 25 at 60 uA, 5 at 15 uA, L = 1.5 for second-stage gain
+* 90 um, narrower than for the most gm6 because its gate capacitance at X, behind Rz, is the third pole
+XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=90 L=1.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
+* switch, 8 mV drop at 60 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * sink, a low-power segment on AMP_EN and the rest on AMP_EN_FULL
-* ic 7, 10 of the sink's 32 units, p2 high enough for 55 deg at ff_hot at low power
+* ic 7, 10 of the sink's 48 units, p2 high enough for 55 deg at ff_hot at low power within 25 uA
 XM7L DRAIN7L VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * switch, the M8 switch's density, runs as a cascode when OUT is high
 XMF7L OUT AMP_EN DRAIN7L VSSA sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* ic 7, the other 22 units, 40 uA with the low-power segment
-XM7F DRAIN7F VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=44 L=2 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+* ic 7, the other 38 units, 60 uA with the low-power segment for 60 deg at ff_hot at full speed
+XM7F DRAIN7F VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=76 L=2 nf=38 ad=11.02 as=11.6 pd=87.02 ps=91.6
 * switch, the M8 switch's density
-XMF7F OUT AMP_EN_FULL DRAIN7F VSSA sky130_fd_pr__nfet_01v8 W=11 L=0.15 nf=3 ad=1.06 as=2.13 pd=8.5 ps=17
+XMF7F OUT AMP_EN_FULL DRAIN7F VSSA sky130_fd_pr__nfet_01v8 W=19 L=0.15 nf=5 ad=2.2 as=3.31 pd=16.1 ps=24.1
 
 * compensation
 * 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2, near the crossover for phase

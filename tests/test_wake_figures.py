@@ -63,12 +63,15 @@ def logic(t, initial, events):
     return VDD * np.interp(t, times, values)
 
 
-def held(t, awake, cold_entry, main_start, error, kick):
-    """A held node: a 4 mV ramp over the last 0.5 us awake, a kick after entry, then drift to the held error."""
+def held(t, awake, cold_entry, main_start, error, kick, shift=0.0):
+    """A held node: a 4 mV ramp over the last 0.5 us awake, a kick after entry, then drift to the held error.
+
+    The main wake settles shift away from the level before the sleep.
+    """
     times = [t[0], cold_entry - 0.5 * US, cold_entry, cold_entry + 2 * NS, cold_entry + 3 * NS, main_start,
              main_start + 0.2 * US, main_start + 0.3 * US, t[-1]]
     values = [awake, awake, awake + 4e-3, awake + 4e-3, awake + kick, awake + 2e-3 + error,
-              awake + 2e-3 + error, awake, awake]
+              awake + 2e-3 + error, awake + shift, awake + shift]
     return np.interp(t, times, values)
 
 
@@ -76,7 +79,7 @@ def record(reset=True, rst_release=0.2 * US, cold_start=0.5 * US, cold_entry=10.
            main_start=110.5 * US, reset_entry=114 * US, reset_start=114.5 * US, end=117 * US,
            cold=None, main=None, rescue=None, held_errors=(12e-3, -7e-3, 9e-3),
            amp_delays=(1 * NS, 1.5 * NS), hold_gaps=(3 * NS, 5 * NS), bias_gaps=(4 * NS, 2 * NS),
-           extra_wake=None):
+           extra_wake=None, shifts=(0.0, 0.0, 0.0)):
     """Synthetic wake record with the main deck's timeline by default.
 
     hold_gaps and bias_gaps are the gaps between the control falls at each sleep
@@ -157,10 +160,10 @@ def record(reset=True, rst_release=0.2 * US, cold_start=0.5 * US, cold_entry=10.
         "v(pd)": logic(t, 1, pd_events),
         "v(rst_n)": logic(t, 0, rst_events),
         "v(ready)": logic(t, 0, ready_events),
-        "v(xdut.vbn_s)": held(t, 0.5, cold_entry, main_start, -vbn_error, 0.43),
-        "v(xdut.xota.mir)": source + held(t, -0.7, cold_entry, main_start, mirror_error, 0.05),
+        "v(xdut.vbn_s)": held(t, 0.5, cold_entry, main_start, -vbn_error, 0.43, shifts[0]),
+        "v(xdut.xota.mir)": source + held(t, -0.7, cold_entry, main_start, mirror_error, 0.05, shifts[1]),
         "v(xdut.xota.src3)": source,
-        "v(xdut.xota.zc)": out + held(t, 0.6, cold_entry, main_start, cc_error, -0.1),
+        "v(xdut.xota.zc)": out + held(t, 0.6, cold_entry, main_start, cc_error, -0.1, shifts[2]),
         "v(xdut.amp_en)": logic(t, 0, amp_events),
         "v(xdut.xhold.hold_on)": logic(t, 0, hold_events),
         "v(xdut.bias_en)": logic(t, 0, bias_events),
@@ -193,7 +196,8 @@ class Settling(unittest.TestCase):
     def test_figure_names(self):
         names = ["settle_us", "ready_us", "ready_margin_us", "overshoot_mv", "cold_settle_us", "cold_ready_us",
                  "cold_margin_us", "cold_overshoot_mv"]
-        tail = ["held_vbn_mv", "held_mirror_mv", "held_cc_mv", "release_us", "ota_settle_us", "entry_hold_ns",
+        tail = ["held_vbn_mv", "held_mirror_mv", "held_cc_mv", "held_vbn_final_mv", "held_mirror_final_mv",
+                "held_cc_final_mv", "release_us", "ota_settle_us", "entry_hold_ns",
                 "entry_bias_ns"]
         reset = ["reset_settle_us", "reset_ready_us", "reset_margin_us", "reset_overshoot_mv"]
         self.assertEqual(list(wake_figures(record(), reset=True)), names + reset + tail)
@@ -297,6 +301,23 @@ class HeldErrors(unittest.TestCase):
         self.assertAlmostEqual(figures["held_vbn_mv"], 3.0, delta=0.01)
         self.assertAlmostEqual(figures["held_mirror_mv"], 20.0, delta=0.01)
         self.assertAlmostEqual(figures["held_cc_mv"], 0.0, delta=0.01)
+
+    def test_errors_against_the_settled_level(self):
+        # the level before the sleep is 2 mV above the settled one in the synthetic record
+        figures = wake_figures(record(), reset=True)
+        self.assertAlmostEqual(figures["held_vbn_final_mv"], -10.0, delta=0.01)
+        self.assertAlmostEqual(figures["held_mirror_final_mv"], -5.0, delta=0.01)
+        self.assertAlmostEqual(figures["held_cc_final_mv"], 11.0, delta=0.01)
+
+    def test_speed_change_moves_only_the_settled_errors(self):
+        for shifts, mirror, cc in [((0.0, 30e-3, -90e-3), -35.0, 101.0), ((0.0, -30e-3, 90e-3), 25.0, -79.0)]:
+            with self.subTest(shifts=shifts):
+                figures = wake_figures(record(shifts=shifts), reset=True)
+                self.assertAlmostEqual(figures["held_mirror_mv"], -7.0, delta=0.01)
+                self.assertAlmostEqual(figures["held_cc_mv"], 9.0, delta=0.01)
+                self.assertAlmostEqual(figures["held_vbn_final_mv"], -10.0, delta=0.01)
+                self.assertAlmostEqual(figures["held_mirror_final_mv"], mirror, delta=0.01)
+                self.assertAlmostEqual(figures["held_cc_final_mv"], cc, delta=0.01)
 
     def test_release_and_amplifier_part(self):
         # AMP_EN rises 0.5 us after the PD fall, the output moves 0.6 us after it
@@ -445,7 +466,7 @@ class CommandLine(unittest.TestCase):
             run = self.run_script(folder, "wake.txt", "--reset")
             self.assertEqual(run.returncode, 0, run.stderr)
             figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-            self.assertEqual(len(figures), 19)
+            self.assertEqual(len(figures), 22)
             self.assertAlmostEqual(float(figures["held_vbn_mv"]), -12.0, delta=0.01)
             self.assertAlmostEqual(float(figures["reset_ready_us"]), 1.4, delta=0.002)
 
