@@ -77,6 +77,198 @@ header went to L = 0.5 um, the headers with three times the width to keep
 their drop near 5 mV, and the header gates got larger drivers. The supply bench
 now reads 0.71 nA at ff_hot.
 
+Speeds
+------
+
+**Low-power share.** The tail and sink were first split at a quarter each, in
+the old unit of W=4, as the architecture's table starts. The loop bench at
+lp = 1 read 2.68 MHz at tt, which leaves nothing for the hot die with R and C
+high. The share was raised by measurement, on scratch copies of the OTA
+netlist, with ``signoff sim signoff/lumba.toml loop --corner tt,ss_cold,ff_hot
+--schematic --at lp=1`` and the op bench at tt for the VDDA current. The
+worst of the three corners is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - low-power tail, sink
+     - crossover
+     - phase margin
+     - VDDA at tt
+   * - 1/4, 1/4
+     - 2.68 MHz (tt only)
+     - 63.6 deg (tt only)
+     - 20.5 uA
+   * - 1/2, 1/4
+     - 3.74 MHz
+     - 46.3 deg
+     - 23.0 uA
+   * - 1/2, 5/16
+     - 3.92 MHz
+     - 51.8 deg
+     - 25.7 uA
+   * - 1/2, 3/8
+     - 4.06 MHz
+     - 56.1 deg
+     - 28.3 uA
+   * - 3/4, 5/16
+     - 5.48 MHz
+     - 45.7 deg
+     - 28.1 uA
+   * - 3/8, 10/32
+     - 3.05 MHz
+     - 56.1 deg
+     - 24.4 uA
+
+Half the tail costs too much sink to hold the phase margin at ff_hot within
+25 uA, and a quarter leaves the crossover too close to 2.5 MHz, so the unit
+finger was halved to W=2 L=2. The tail has 8 units and the sink 48, and the
+low-power segments take 3 and 10 of them. The phase margin is then the thin
+figure at low power, and the sink is the only knob for it, at 1.3 uA a unit.
+
+**Bias master drawn in another finger width.** The first half-unit netlist kept
+M8 as one W=4 finger against the W=2 fingers of the segments. The narrow
+fingers carry less current per width, so every segment ran low and the
+low-power crossover read 2.69 MHz at ss_cold in place of 3.05 MHz. M8 is now
+two fingers of the same unit (W=4 nf=2), and the layout draws it in the middle
+of the same row.
+
+**Design margin at full speed.** With the low-power segments fixed, the
+full-speed loop was moved by the parts that leave them alone: the number of
+full-speed units, the width of M6, and Rz. The loop bench at lp = 0 was run at
+ss_cold and ff_hot on the schematic (the extracted core read the crossover
+about 6% lower and the phase margin within 0.2 deg at the first release), and
+the op bench at tt gives VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail, sink units
+     - M6, Rz
+     - crossover
+     - phase margin
+     - VDDA at tt
+     - phase margin at lp = 1
+   * - 8, 32
+     - 108 um, 23 um
+     - 11.70 MHz
+     - 58.4 deg
+     - 59.6 uA
+     - 56.1 deg
+   * - 8, 48
+     - 108 um, 23 um
+     - 14.14 MHz
+     - 60.1 deg
+     - 80.7 uA
+     - 56.1 deg
+   * - 8, 64
+     - 108 um, 23 um
+     - 16.09 MHz
+     - 60.7 deg
+     - 101.8 uA
+     - 56.1 deg
+   * - 8, 80
+     - 108 um, 23 um
+     - 17.68 MHz
+     - 61.0 deg
+     - 122.9 uA
+     - 56.1 deg
+   * - 7, 64
+     - 108 um, 23 um
+     - 11.48 MHz
+     - 69.0 deg
+     - 100.6 uA
+     - 56.1 deg
+   * - 7, 48
+     - 108 um, 23 um
+     - 10.65 MHz
+     - 66.8 deg
+     - 79.5 uA
+     - 56.1 deg
+   * - 6, 48
+     - 108 um, 23 um
+     - 8.01 MHz
+     - 73.0 deg
+     - 78.3 uA
+     - 56.1 deg
+   * - 8, 32
+     - 108 um, 28 um
+     - 16.10 MHz
+     - 49.4 deg
+     - 59.6 uA
+     - 60.0 deg
+   * - 8, 32
+     - 108 um, 32 um
+     - 19.27 MHz
+     - 40.4 deg
+     - 59.6 uA
+     - 62.7 deg
+   * - 8, 32
+     - 216 um, 23 um
+     - 12.80 MHz
+     - 49.2 deg
+     - 59.6 uA
+     - 54.1 deg
+   * - 8, 32
+     - 162 um, 23 um
+     - 12.47 MHz
+     - 53.3 deg
+     - 59.6 uA
+     - 55.5 deg
+   * - 8, 32
+     - 72 um, 23 um
+     - 10.84 MHz
+     - 62.0 deg
+     - 59.6 uA
+     - 55.5 deg
+   * - 8, 32
+     - 54 um, 23 um
+     - 10.24 MHz
+     - 63.4 deg
+     - 59.6 uA
+     - 54.4 deg
+   * - 8, 64
+     - 72 um, 23 um
+     - 14.19 MHz
+     - 67.6 deg
+     - 101.8 uA
+     - 55.5 deg
+   * - 8, 64
+     - 90 um, 23 um
+     - 15.20 MHz
+     - 64.0 deg
+     - 101.8 uA
+     - 56.0 deg
+   * - 8, 48
+     - 72 um, 23 um
+     - 12.74 MHz
+     - 65.6 deg
+     - 80.7 uA
+     - 55.5 deg
+   * - 8, 48
+     - 90 um, 23 um
+     - 13.49 MHz
+     - 62.8 deg
+     - 80.7 uA
+     - 56.0 deg
+
+The crossover sits close to the Rz zero, so it moves far for a small change of
+gm1. One unit less of tail cut it by 30% and gained 8 deg. A longer Rz, which
+the low-power margin would like, lifts the full-speed crossover and costs its
+phase margin, and a wider M6 adds gate capacitance at X behind Rz and costs
+margin at both speeds. The sink of 48 units with M6 at 90 um was taken. It
+costs about 21 uA at full speed over the first release and keeps the low-power
+margin within 0.2 deg of the widest M6.
+
+**Held charge across a speed change.** The wake that changes speed starts
+with Cc at the other speed's level. On the schematic at ss_cold, a
+low-power sleep leaves Cc 0.46 V from the level that a full-speed wake
+settles to, and a full-speed sleep leaves it 0.23 V from the low-power level
+(held_cc_final_mv of the wake bench, ``signoff sim signoff/lumba.toml wake
+--corner ss_cold --schematic``). Both wakes settle within 0.92 us, and the
+held rows judge the error against the level before the sleep, as for every
+other wake.
+
 Hold network
 ------------
 
