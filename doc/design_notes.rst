@@ -314,6 +314,14 @@ phase margin barely moves (58.5 deg at ff_hot and vcm 1.2 V, ``signoff run``).
 SRC4), so the common-centroid mirror is drawn as three islands, each in its own
 n-well tied to its source, with shorted dummies at the island ends.
 
+**Implant gap at the row's breaks.** The tail and sink row shares a drain
+strip between two fingers of a segment, so a segment with an odd count (M5L
+with 3 units, M5F with 5) keeps one lone finger whose drain ends its island,
+next to the dummies. Each island first carried its own nsdm, and the 0.3 um
+diffusion break left a gap of 0.05 um between them, under the 0.38 um nsdm
+spacing (KLayout deck, ``signoff run signoff/lumba_ota.toml``). One nsdm now
+covers the whole row.
+
 **Rz model.** Magic extracts Rz as res_high_po_0p69, about 11.7 kohm at tt,
 where the schematic's generic res_high_po at W = 0.69 gives 11.4 kohm.
 
