@@ -37,7 +37,7 @@ signoff: seq seq-cells layout
 	  signoff run $$config || exit 1; \
 	done
 
-# the table and plots of doc/datasheet.rst, from the last signoff runs
+# the tables and plots of doc/datasheet.rst and the results of README.md, from the last signoff runs
 datasheet: layout-png
 	python3 scripts/datasheet.py
 

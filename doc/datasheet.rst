@@ -4,19 +4,23 @@ LUMBA duty-cycled ADC input buffer
 LUMBA is a unity-gain input buffer for the SAR ADC of a SKY130 microcontroller,
 delivered as a hard macro. The ADC powers it only around each conversion. When
 PD falls, the buffer wakes from sleep and its output settles to within 1 mV of
-its input in under 1 us, and READY rises once the output has settled. Asleep it
-draws a few nanoamperes from VDDA and VDDD together, with CLK running or
-stopped. The electrical characteristics below give each figure with its run
-and source. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch,
-from a source of up to 1 kohm.
+its input, and READY rises once the output has settled. Asleep it draws a few
+nanoamperes from VDDA and VDDD together, with CLK running or stopped. It drives
+the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a source of up
+to 1 kohm. The LP pin selects one of two speeds for each wake: full speed, or a
+low-power speed with an active-current limit of 25 uA and a lower loop
+bandwidth. The
+electrical characteristics below give each figure with its run and source.
 
 The buffer is a two-stage Miller OTA with an nfet_01v8_lvt input pair,
-biased from a beta-multiplier reference through footed NMOS mirrors. In sleep
-a hold network cuts the OTA's output from the VOUT pin and keeps the tail and
-sink gate line, the compensation capacitor and the load mirror near their
-operating charge, so a wake-up only charges the reference nodes and the load.
-A sequencer on VDDD, clocked at 32 MHz, orders every wake-up with one fixed
-schedule and keeps no state through sleep.
+biased from a beta-multiplier reference through footed NMOS mirrors. The tail
+and the second-stage sink are each split into a low-power segment, enabled at
+both speeds, and the rest, enabled at full speed only. In sleep a hold network
+cuts the OTA's output from the VOUT pin and keeps the tail and sink gate line,
+the compensation capacitor and the load mirror near their operating charge, so
+a wake-up only charges the reference nodes and the load. A sequencer on VDDD,
+clocked at 32 MHz, orders every wake-up with one fixed schedule for each speed
+and keeps no state through sleep.
 
 Pins
 ----
@@ -46,6 +50,10 @@ Pins
    * - PD
      - input
      - power-down, asserted high; sleep is entered at once on its rise
+   * - LP
+     - input
+     - speed of the next wake, high for low power; a VDDD-level input,
+       sampled once in each wake (see Speeds)
    * - CLK
      - input
      - sequencer clock, 32 MHz; it may run or stop while PD is high
@@ -101,11 +109,11 @@ Wake-up sequence
 
 Every wake-up follows the same schedule from the fall of PD (or the rise of
 RST_N with PD low). The sequencer counts CLK cycles after a two-flop
-synchroniser.
+synchroniser. Only the SETTLE state depends on the speed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 20 38
+   :widths: 12 26 24 38
 
    * - State
      - Ends after
@@ -114,7 +122,7 @@ synchroniser.
    * - SYNC
      - 2 CLK rises
      - 31 to 63 ns
-     - PD passes the synchroniser
+     - PD passes the synchroniser, and LP is sampled
    * - BIAS
      - 8 cycles
      - 250 ns
@@ -124,22 +132,60 @@ synchroniser.
      - 250 ns
      - the hold switch joins VBN_S to the bias master (CONNECT)
    * - SETTLE
-     - 32 more cycles
-     - 1000 ns
+     - 32 more cycles at full speed, 48 at low power
+     - 1000 ns, 1500 ns
      - the OTA is enabled and the output switch closes (RELEASE)
    * - READY
      - PD or RST_N
      -
      - READY is high and the sequencer's clock is stopped
 
-READY therefore rises 1.53 to 1.56 us after PD falls. In the wake bench of
-``signoff run signoff/lumba.toml`` (whole circuit, extracted core) READY rose
-1.55 us after PD fell at every corner, and the output settled within 1 mV
-0.16 to 0.21 us after the OTA was enabled. The sequencer needs no clock
-to enter sleep: a rise of PD or a fall of RST_N clears every flop at once, and
-the hold block turns the OTA off before it opens the hold switch, and that
-before the bias turns off. In sleep CLK sees a single nand gate, which PD
-closes, so CLK may run or stop there.
+READY therefore rises 48 cycles after SYNC at full speed, 1.53 to 1.56 us
+after PD falls, and 64 cycles after SYNC at low power, 2.03 to 2.06 us after
+PD falls. The ready_time rows of the electrical characteristics give the
+simulated figures. The sequencer needs no clock to enter sleep: a rise of PD or
+a fall of RST_N clears every flop at once, and the hold block turns the OTA off
+before it opens the hold switch, and that before the bias turns off. In sleep
+CLK sees a single nand gate, which PD closes, so CLK may run or stop there.
+
+Speeds
+------
+
+LP is sampled on the CLK rise that ends SYNC, the rise at which the
+synchroniser's second stage first reads PD low. The speed taken there holds
+until the next sleep, so a change of LP while awake, or while asleep, takes
+effect at the next wake. LP enters the sequencer without a synchroniser of its
+own. It must therefore be steady from the fall of PD until 100 ns after it,
+which covers the sampling rise at 32 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * -
+     - Full speed (LP low)
+     - Low power (LP high)
+   * - Tail and sink segments enabled
+     - both
+     - the low-power segment alone
+   * - CLK cycles from SYNC to READY
+     - 48
+     - 64
+   * - Active current limit, VDDA and VDDD
+     - 160 uA
+     - 25 uA
+   * - Loop crossover limit
+     - 10 MHz
+     - 2.5 MHz
+
+The reference and VBN_S do not depend on the speed, so the wake-up schedule up
+to SETTLE is the same at both. The charge held on Cc does depend on it. Cc
+holds the difference between the first stage's output and OUT, and the second
+stage's gate-source voltage is lower at the low-power current. A wake at the
+other speed than the one before the sleep therefore starts with a larger error
+on Cc, which the low-power tail repays slowly. The rows of such wakes, in both
+directions and at every corner, are given in their own table under the
+electrical characteristics, with READY judged against their settling.
 
 Electrical characteristics
 --------------------------
@@ -155,20 +201,43 @@ layout, from the schematic, or from the model. The bench column names the
 bench of ``signoff run signoff/lumba.toml`` (or, for the core alone,
 ``signoff run signoff/lumba_ota.toml``) that made it.
 
-The table is generated by scripts/datasheet.py from the spec/values.csv and
-records of those two runs (``make datasheet`` after ``make test``), and is
-included here from doc/datasheet_table.rst.
+The first four value columns are at full speed (LP low) and the next four at
+low power (LP high). A row of signoff/lumba.toml named NAME_lp is the
+low-power twin of the row NAME, and its figures stand in the low-power columns
+of NAME's line, with its own limit. Where the twin is judged at other
+conditions, these follow "low power" in the parameter. A dash marks a speed at
+which the row is not judged. The wake rows at low power are those of a sleep
+entered at low power. The design-margin rows (unity_gain_bandwidth_margin and
+phase_margin_margin) hold the full-speed crossover and phase margin 10% and
+5 deg over the specification's limits at every corner and input common mode.
+
+The tables are generated by scripts/datasheet.py from the spec/values.csv and
+records of those two runs (``make datasheet`` after ``make test``), and are
+included here from doc/datasheet_table.rst and doc/datasheet_changes.rst.
 
 .. include:: datasheet_table.rst
 
+The wake after power-up reset starts with Cc and the first stage's output at
+their power-up state, not at a held charge, and VOUT overshoots before it
+settles. The output settles before READY rises, which the
+cold_ready_after_settle row judges. It is printed as cold_overshoot_mv and
+stated above at its worst corner at each speed, and no row limits it. The wake
+after power-up runs at the speed set by LP from power-up, which is low power in
+the runs whose sleep is entered at low power (lphold 1).
+
+The rows below judge a wake at the other speed than the one before the sleep.
+Their held errors are taken against the level before the sleep.
+
+.. include:: datasheet_changes.rst
+
 The sleep and active currents are those of VDDA and VDDD together, and the
-two rows under each give the share of each pin. The offset row is judged on
+two rows under each give the share of each pin. The offset rows are judged on
 the whole circuit with the extracted core. The specification asks for the
 offset from a schematic mismatch run, and
 ``signoff sim signoff/lumba.toml offset --corner tt --schematic`` gives a sigma
-of 1.28 mV over the same 30 seeds. The flow's rows come from its own slow and
-fast corners, and the logic rows from Icarus, so neither has a corner of its
-own.
+of 1.21 mV at full speed and 1.37 mV at low power over the same 30 seeds. The
+flow's rows come from its own slow and fast corners, and the logic rows from
+Icarus, so neither has a corner of its own.
 
 Real-number model
 -----------------
@@ -292,14 +361,17 @@ Typical characteristics
 
    Wake-up after 100 us of sleep at each corner, with the input at 1.2 V and
    the load reset to 0 V, from the wake bench (whole circuit, extracted core).
-   The middle panel shows VOUT less its final value, with the 1 mV band.
+   Solid lines are at full speed and dashed lines at low power, after a sleep
+   entered at the same speed. The middle panel shows VOUT less its final
+   value, with the 1 mV band.
 
 .. figure:: datasheet_loop.png
 
-   Loop gain and phase in unity gain, driving 200 ohm and 2 pF, at an input
-   common mode of 0.975 V, from the loop bench (whole circuit, extracted
-   core), with the loop broken at the gate of INN by voltage and current
-   injection.
+   Loop gain and phase in unity gain, driving 200 ohm and 2 pF, from the loop
+   bench (whole circuit, extracted core), with the loop broken at the gate of
+   INN by voltage and current injection. Solid lines are at full speed and an
+   input common mode of 0.975 V, dashed lines at low power and 0.9 V, the
+   middle common mode of the low-power rows.
 
 .. figure:: lumba_ota_layout.png
 

@@ -584,3 +584,17 @@ model's own file.
 systematic offset of the circuit, about -0.07 mV at every corner. A top-level
 simulation that needs a random offset must set VOS_MV from the offset sigma of
 the datasheet.
+
+**LP sampled without a synchroniser.** The sequencer reads LP on the CLK rise
+at which the PD synchroniser first reads PD low, straight into the flop that
+holds the speed. An LP edge close to that rise can leave the speed flop
+metastable for that wake, so the datasheet asks for LP to be steady from the
+PD fall until 100 ns after it. No bench drives an LP edge near that rise, and
+the sequencer's testbenches in tb/ do not drive LP at this revision.
+
+**Overshoot of the first wake at low power.** The wake after power-up at low
+power overshoots more than at full speed: 966 mV against 775 mV at tt, from
+the wake to 0.75 V in ``signoff sim signoff/lumba.toml wake --corner tt``
+(lphold 1 and 0). The other corners were not run for this note. No row judges
+the overshoot, and the datasheet prints its worst figure at each speed from
+the signoff run.

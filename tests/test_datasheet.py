@@ -24,6 +24,16 @@ def write_table(path, names, columns):
             stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+def cells(lines):
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+    return rows
+
+
 class RunFolder:
     """A run folder with supply logs, wake records and loop records for every corner."""
 
@@ -42,15 +52,19 @@ class RunFolder:
         with open(os.path.join(self.folder("supply", corner), "run.log"), "w") as stream:
             stream.write(text)
 
-    def wake(self, corner, t, pd, rst_n, vout, ready, drop=None):
+    def post(self, folder, text):
+        with open(os.path.join(self.folder("wake", folder), "post.log"), "w") as stream:
+            stream.write(text)
+
+    def wake(self, corner, t, pd, rst_n, vout, ready, drop=None, folder=datasheet.WAKE_FOLDER):
         names = ["time", "v(vout)", "v(pd)", "v(rst_n)", "v(ready)"]
         columns = [t, vout, pd, rst_n, ready]
         if drop:
             index = names.index(drop)
             del names[index], columns[index]
-        write_table(os.path.join(self.folder("wake", corner), "wake.txt"), names, columns)
+        write_table(os.path.join(self.folder("wake", folder.format(corner=corner)), "wake.txt"), names, columns)
 
-    def loop(self, corner, drop=None):
+    def loop(self, corner, drop=None, folder=datasheet.LOOP_FOLDER):
         frequency = np.logspace(3, 9, 61)
         gain = 70 - 20 * np.log10(frequency / 1e3)
         phase = -90 * np.ones_like(frequency)
@@ -59,7 +73,7 @@ class RunFolder:
         if drop:
             index = names.index(drop)
             del names[index], columns[index]
-        path = self.folder("loop", f"{corner}_vcm_{datasheet.LOOP_VCM}")
+        path = self.folder("loop", folder.format(corner=corner))
         write_table(os.path.join(path, "loop.txt"), names, columns)
 
 
@@ -114,21 +128,12 @@ class Table(unittest.TestCase):
     def tearDown(self):
         os.chdir(self.cwd)
 
-    def cells(self, lines):
-        rows = []
-        for line in lines:
-            if line.startswith("   * - "):
-                rows.append([line[7:]])
-            elif line.startswith("     - "):
-                rows[-1].append(line[7:])
-        return rows
-
     def test_included_rows_come_first(self):
         self.assertEqual([row["name"] for row in self.rows],
                          ["rising", "sleep_current", "swept", "falling", "checked"])
 
     def test_rows_limits_and_split(self):
-        rows = self.cells(datasheet.table_lines(self.rows, self.values, self.split))
+        rows = cells(datasheet.table_lines(self.rows, self.values, self.split))
         self.assertEqual(rows[0][:3], ["parameter", "limit", "min"])
         by_name = {row[0]: row for row in rows[1:]}
         self.assertEqual(by_name["settling"][1:5], ["at most 2.5", "1.00", "2.00", "3.00"])
@@ -136,9 +141,10 @@ class Table(unittest.TestCase):
         self.assertEqual(by_name["gain (vcm 0.75, 1.2)"][1], "at least 3")
         self.assertEqual(by_name["sleep current (ff_hot only)"][4], "9.00")
         self.assertEqual(by_name["bench failures (no corners)"][1:5], ["at most 0", "0", "0", "0"])
-        self.assertEqual(by_name["sleep current from VDDD"][2:6], ["8.00", "", "8.00", "nA"])
-        self.assertEqual(by_name["settling"][6], datasheet.WHOLE_CIRCUIT)
-        self.assertEqual(by_name["start-up"][6], datasheet.SOURCES["startup"])
+        self.assertEqual(by_name["sleep current from VDDD"][2:5], ["8.00", "", "8.00"])
+        self.assertEqual(by_name["sleep current from VDDD"][5:10], [datasheet.DASH] * 4 + ["nA"])
+        self.assertEqual(by_name["settling"][10], datasheet.WHOLE_CIRCUIT)
+        self.assertEqual(by_name["start-up"][10], datasheet.SOURCES["startup"])
         names = [row[0] for row in rows]
         self.assertEqual(names.index("sleep current from VDDA"), names.index("sleep current (ff_hot only)") + 1)
 
@@ -155,6 +161,207 @@ class Table(unittest.TestCase):
                 datasheet.read_rows(stream.name)
         finally:
             os.unlink(stream.name)
+
+
+class LowPower(unittest.TestCase):
+
+    def setUp(self):
+        self.cwd = os.getcwd()
+        os.chdir(ROOT)
+        self.rows = datasheet.read_rows(case("datasheet_lp_config.toml"))
+        self.values = datasheet.read_values(case("datasheet_lp_values.csv"))
+        self.split = {"vdda_sleep_na": [("ff_hot", 1.0)], "vddd_sleep_na": [("ff_hot", 8.0)],
+                      "vdda_active_ua": [("tt", 59.5)], "vddd_active_ua": [("tt", 0.5)]}
+        self.split_lp = {"vdda_active_ua": [("tt lp=1", 19.0)], "vddd_active_ua": [("tt lp=1", 1.0)]}
+
+    def tearDown(self):
+        os.chdir(self.cwd)
+
+    def by_name(self, rows):
+        lines = datasheet.table_lines(rows, self.values, self.split, split_lp=self.split_lp)
+        return {row[0]: row for row in cells(lines)[1:]}
+
+    def test_pairs_in_both_orders(self):
+        for rows in (self.rows, list(reversed(self.rows))):
+            lines, changes = datasheet.pair_rows(rows)
+            pairs = {(full and full["name"], low and low["name"]) for full, low in lines}
+            self.assertEqual(pairs, {("gain", "gain_lp"), ("settle", "settle_lp"), ("startup", None),
+                                     ("active_current", "active_current_lp"), (None, "noise_only_lp")})
+            self.assertEqual(sorted(row["name"] for row in changes), ["settle_full_to_lp", "settle_lp_to_full"])
+
+    def test_low_power_column_known_answer(self):
+        for rows in (self.rows, list(reversed(self.rows))):
+            by_name = self.by_name(rows)
+            self.assertEqual(by_name["settling"][1:9],
+                             ["at most 2", "0.800", "1.00", "1.00", "at most 2.5", "1.40", "1.40", "1.60"])
+            gain = by_name["gain (vcm 0.75, 1.2)"]
+            self.assertEqual(gain[1:9], ["at least 3", "4.00", "4.00 to 5.00", "6.00",
+                                         "at least 2", "2.50", "3.00 to 3.50", "3.50"])
+            self.assertEqual(by_name["active current (tt only)"][5:9], ["at most 25", "20.0", "20.0", "20.0"])
+            self.assertEqual(by_name["active current from VDDA"][1:9], ["", "59.5", "59.5", "59.5",
+                                                                      "", "19.0", "19.0", "19.0"])
+
+    def test_row_without_twin_shows_dashes(self):
+        by_name = self.by_name(self.rows)
+        self.assertEqual(by_name["start-up"][5:9], [datasheet.DASH] * 4)
+        self.assertEqual(by_name["noise at low power"][1:5], [datasheet.DASH] * 4)
+        self.assertEqual(by_name["noise at low power"][5], "at most 40")
+
+    def test_speed_changes_are_their_own_table(self):
+        by_name = self.by_name(self.rows)
+        self.assertNotIn("settling at low power after a sleep at full speed", by_name)
+        rows = cells(datasheet.change_lines(self.rows, self.values))
+        self.assertEqual([row[:5] for row in rows[1:]],
+                         [["settling at low power after a sleep at full speed", "at most 2", "1.70", "1.70", "1.70"],
+                          ["settling at full speed after a sleep at low power", "at most 2", "0.900", "0.900", "0.900"]])
+
+    def test_twin_value_at_the_wrong_speed_fails(self):
+        self.values["gain_lp"].append(("ss_cold lp=0 vcm=0.75", 1.0, "dB"))
+        with self.assertRaisesRegex(DatasheetError, "gain_lp"):
+            self.by_name(self.rows)
+        self.values["gain"].append(("ss_cold lp=1 vcm=0.75", 1.0, "dB"))
+        with self.assertRaisesRegex(DatasheetError, "other speed"):
+            datasheet.row_entries(self.rows[0], self.values, False)
+
+    def test_change_named_against_its_conditions_fails(self):
+        rows = [dict(row) for row in self.rows]
+        change = next(row for row in rows if row["name"] == "settle_full_to_lp")
+        change["at"] = {"lp": 0, "lphold": 1}
+        with self.assertRaisesRegex(DatasheetError, "settle_full_to_lp"):
+            datasheet.pair_rows(rows)
+
+    def test_missing_low_power_split_fails(self):
+        with self.assertRaisesRegex(DatasheetError, "vdda_active_ua"):
+            datasheet.table_lines(self.rows, self.values, self.split, split_lp={})
+
+    def test_lp_values_missing_or_garbled_fail(self):
+        del self.values["settle_lp"]
+        with self.assertRaisesRegex(DatasheetError, "settle_lp"):
+            self.by_name(self.rows)
+        with self.assertRaisesRegex(DatasheetError, "garbled"):
+            datasheet.read_values(case("datasheet_garbled.csv"))
+
+    def test_run_folders(self):
+        gain_lp = next(row for row in self.rows if row["name"] == "gain_lp")
+        self.assertEqual([folder for folder, _ in datasheet.run_folders(gain_lp, ["tt"])],
+                         ["tt_lp_1_vcm_0.75", "tt_lp_1_vcm_1.2"])
+        active = next(row for row in self.rows if row["name"] == "active_current_lp")
+        self.assertEqual(datasheet.run_folders(active), [("tt_lp_1", "tt lp=1")])
+
+
+class Results(unittest.TestCase):
+
+    def setUp(self):
+        self.cwd = os.getcwd()
+        os.chdir(ROOT)
+        self.rows = datasheet.read_rows(case("datasheet_lp_config.toml"))
+        self.values = datasheet.read_values(case("datasheet_lp_values.csv"))
+
+    def tearDown(self):
+        os.chdir(self.cwd)
+
+    def test_worst_entry_in_both_orders(self):
+        entries = [("tt", 5.0, "dB"), ("ss_cold", 3.5, "dB"), ("ff_hot", 6.0, "dB")]
+        for ordered in (entries, list(reversed(entries))):
+            self.assertEqual(datasheet.worst_entry({"name": "a", "min": 3}, ordered), ("ss_cold", 3.5))
+            self.assertEqual(datasheet.worst_entry({"name": "a", "max": 9}, ordered), ("ff_hot", 6.0))
+            self.assertEqual(datasheet.worst_entry({"name": "a", "min": 3, "max": 6.4}, ordered), ("ff_hot", 6.0))
+            self.assertEqual(datasheet.worst_entry({"name": "a", "min": 3, "max": 8}, ordered), ("ss_cold", 3.5))
+        signed = [("tt", -7.0, "mV"), ("ff_hot", 5.0, "mV")]
+        for ordered in (signed, list(reversed(signed))):
+            self.assertEqual(datasheet.worst_entry({"name": "a"}, ordered), ("tt", -7.0))
+        with self.assertRaises(DatasheetError):
+            datasheet.worst_entry({"name": "a", "min": 3}, [])
+
+    def test_results_known_answer(self):
+        lines = datasheet.results_lines(self.rows, self.values)
+        rows = {line.split(" | ")[0][2:]: line[2:-2].split(" | ") for line in lines[2:]}
+        self.assertEqual(rows["gain"], ["gain", "at least 3 dB", "4.00 dB", "tt vcm=1.2",
+                                        "gain_lp", "at least 2 dB", "2.50 dB", "ff_hot lp=1 vcm=1.2",
+                                        datasheet.WHOLE_CIRCUIT + ", dcgain bench"])
+        self.assertEqual(rows["settle"][1:8], ["at most 2 us", "1.00 us", "tt",
+                                               "settle_lp", "at most 2.5 us", "1.60 us", "ff_hot lp=1 lphold=1"])
+        self.assertEqual(rows["startup"][4:8], [datasheet.DASH] * 4)
+        low_only = [line[2:-2].split(" | ") for line in lines[2:] if line.startswith(f"| {datasheet.DASH} ")]
+        self.assertEqual(sorted(row[4] for row in low_only), ["noise_only_lp", "settle_full_to_lp"])
+        self.assertEqual(rows["settle_lp_to_full"][1:5], ["at most 2 us", "0.900 us", "tt lp=0 lphold=1", datasheet.DASH])
+        changed = next(row for row in low_only if row[4] == "settle_full_to_lp")
+        self.assertEqual(changed[:8], [datasheet.DASH] * 4 + ["settle_full_to_lp", "at most 2 us", "1.70 us",
+                                                            "tt lp=1 lphold=0"])
+
+    def test_readme_section(self):
+        text = "head\n" + datasheet.README_START + "\nold\n" + datasheet.README_END + "\ntail\n"
+        self.assertEqual(datasheet.replace_section(text, "new"),
+                         "head\n" + datasheet.README_START + "\nnew\n" + datasheet.README_END + "\ntail\n")
+        for broken in ("head\n", text + datasheet.README_END,
+                       datasheet.README_END + "\n" + datasheet.README_START + "\n"):
+            with self.assertRaisesRegex(DatasheetError, "markers"):
+                datasheet.replace_section(broken, "new")
+
+    def test_readme_has_its_markers(self):
+        with open(os.path.join(ROOT, "README.md")) as stream:
+            datasheet.replace_section(stream.read(), "new")
+
+
+class Overshoot(unittest.TestCase):
+
+    def setUp(self):
+        self.run = RunFolder()
+        self.rows = [{"name": "wake", "figure": "wake.settle_us"},
+                     {"name": "wake_lp", "figure": "wake.settle_us", "at": {"lp": 1, "lphold": 1}},
+                     {"name": "wake_lp_to_full", "figure": "wake.settle_us", "at": {"lp": 0, "lphold": 1}},
+                     {"name": "gain", "figure": "dcgain.gain_db"}]
+
+    def tearDown(self):
+        self.run.close()
+
+    def write(self, figures):
+        for folder, value in figures.items():
+            self.run.post(folder, f"settle_us = 0.7\ncold_overshoot_mv = {value}\nheld_cc_mv = -9\n")
+
+    def test_worst_by_speed_of_the_first_wake(self):
+        figures = {"tt": 450.0, "ss_cold": 120.0, "ff_hot": 920.0,
+                   "tt_lp_1_lphold_1": 300.0, "ss_cold_lp_1_lphold_1": 80.0, "ff_hot_lp_1_lphold_1": 610.0,
+                   "tt_lp_0_lphold_1": 310.0, "ss_cold_lp_0_lphold_1": 90.0, "ff_hot_lp_0_lphold_1": 640.0}
+        self.write(figures)
+        speeds = datasheet.cold_overshoots(self.run.path, self.rows)
+        self.assertEqual(len(speeds["full speed"]), 3)
+        self.assertEqual(len(speeds["low power"]), 6)
+        self.assertEqual(datasheet.worst(speeds["full speed"]), ("ff_hot", 920.0))
+        self.assertEqual(datasheet.worst(speeds["low power"]), ("ff_hot lp=0 lphold=1", 640.0))
+        text = datasheet.overshoot_text(speeds, "signoff run x")
+        self.assertIn("920 mV at full speed (wake bench, run ff_hot)", text)
+        self.assertIn("640 mV at low power", text)
+
+    def test_worst_in_both_orders(self):
+        for entries in ([("a", 300.0), ("b", -500.0)], [("b", -500.0), ("a", 300.0)]):
+            self.assertEqual(datasheet.worst(entries), ("b", -500.0))
+        with self.assertRaises(DatasheetError):
+            datasheet.worst([])
+
+    def test_missing_or_garbled_log_fails(self):
+        self.write({"tt": 450.0, "ss_cold": 120.0})
+        with self.assertRaisesRegex(DatasheetError, "ff_hot"):
+            datasheet.cold_overshoots(self.run.path, self.rows[:1])
+        self.write({"ff_hot": "9x"})
+        with self.assertRaisesRegex(DatasheetError, "garbled"):
+            datasheet.cold_overshoots(self.run.path, self.rows[:1])
+        self.run.post("ff_hot", "settle_us = 0.7\n")
+        with self.assertRaisesRegex(DatasheetError, "cold_overshoot_mv"):
+            datasheet.cold_overshoots(self.run.path, self.rows[:1])
+
+    def test_no_wake_row_fails(self):
+        with self.assertRaisesRegex(DatasheetError, "wake"):
+            datasheet.cold_overshoots(self.run.path, self.rows[3:])
+
+    def test_table_row_of_the_overshoot(self):
+        rows = [{"name": "wake", "figure": "wake.settle_us", "max": 2.0, "unit": "us", "about": "settling"}]
+        values = {"wake": [("tt", 0.7, "us"), ("ff_hot", 0.6, "us")]}
+        overshoots = {"full speed": [("tt", 450.0), ("ff_hot", 920.0)], "low power": []}
+        lines = datasheet.table_lines(rows, values, {}, overshoots=overshoots)
+        by_name = {row[0]: row for row in cells(lines)[1:]}
+        overshoot = by_name["overshoot of VOUT in the wake after power-up reset"]
+        self.assertEqual(overshoot[1:9], ["printed", "450", "450", "920"] + [datasheet.DASH] * 4)
 
 
 class Records(unittest.TestCase):
@@ -215,13 +422,31 @@ class Records(unittest.TestCase):
         with self.assertRaisesRegex(DatasheetError, "loop_deg"):
             datasheet.loop_traces(self.run.path, ["ff_hot"])
 
+    def test_low_power_wake_is_its_own_folder(self):
+        self.run.wake("tt", *two_wakes())
+        t, pd, rst_n, vout, ready = two_wakes()
+        self.run.wake("tt", t, pd, rst_n, vout, np.where(t > 5e-6 + 2.05e-6, 1.8, 0.0),
+                      folder=datasheet.WAKE_FOLDER_LP)
+        full = datasheet.wake_traces(self.run.path, ["tt"])["tt"]
+        low = datasheet.wake_traces(self.run.path, ["tt"], datasheet.WAKE_FOLDER_LP)["tt"]
+        self.assertAlmostEqual(full[0][np.argmax(full[2] > 0.9)], 1.5e-6, delta=2e-9)
+        self.assertAlmostEqual(low[0][np.argmax(low[2] > 0.9)], 2.05e-6, delta=2e-9)
+        with self.assertRaises(DatasheetError):
+            datasheet.wake_traces(self.run.path, ["ff_hot"], datasheet.WAKE_FOLDER_LP)
+
     def test_plots_are_png(self):
         self.run.wake("tt", *two_wakes())
         self.run.loop("tt")
-        for plot, traces, name in [(datasheet.plot_wake, datasheet.wake_traces(self.run.path, ["tt"]), "wake.png"),
-                                   (datasheet.plot_loop, datasheet.loop_traces(self.run.path, ["tt"]), "loop.png")]:
+        self.run.wake("tt", *two_wakes(), folder=datasheet.WAKE_FOLDER_LP)
+        self.run.loop("tt", folder=datasheet.LOOP_FOLDER_LP)
+        wakes = datasheet.wake_traces(self.run.path, ["tt"])
+        wakes_lp = datasheet.wake_traces(self.run.path, ["tt"], datasheet.WAKE_FOLDER_LP)
+        loops = datasheet.loop_traces(self.run.path, ["tt"])
+        loops_lp = datasheet.loop_traces(self.run.path, ["tt"], datasheet.LOOP_FOLDER_LP)
+        for plot, traces, low, name in [(datasheet.plot_wake, wakes, wakes_lp, "wake.png"),
+                                        (datasheet.plot_loop, loops, loops_lp, "loop.png")]:
             path = os.path.join(self.run.path, name)
-            plot(traces, path)
+            plot(traces, path, low)
             with open(path, "rb") as stream:
                 self.assertEqual(stream.read(8), b"\x89PNG\r\n\x1a\n")
 

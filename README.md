@@ -1,22 +1,22 @@
 # LUMBA
 
-LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 1 us, and asleep it draws well under 100 nA from VDDA and VDDD together. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source.
+LUMBA is a duty-cycled unity-gain input buffer for the SAR ADC of a SKY130 microcontroller, delivered as a hard macro. The ADC powers it only around each conversion. After PD falls the output settles to within 1 mV of its input in under 2 us, and asleep it draws under 100 nA from VDDA and VDDD together. It drives the ADC's 2 pF sampling capacitor behind a 200 ohm switch, from a 1 kohm source. The LP pin selects a low-power speed for the next wake, with an active-current limit of 25 uA in place of 160 uA and a crossover of at least 2.5 MHz in place of 10 MHz.
 
-The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. A hold network keeps the compensation capacitor and the tail and sink gate line at their operating charge through sleep, and cuts the OTA's output from the VOUT pin, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer on VDDD, clocked at 32 MHz, orders every wake-up with one schedule and raises READY. It keeps no state through sleep and needs no clock there.
+The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devices. A two-stage Miller OTA with an nfet_01v8_lvt input pair is biased from a beta-multiplier reference. Its tail and second-stage sink are each split into a low-power segment, on at both speeds, and the rest, on at full speed only. A hold network keeps the compensation capacitor and the tail and sink gate line at their operating charge through sleep, and cuts the OTA's output from the VOUT pin, so a wake-up only charges the small reference nodes and the load. A SystemVerilog sequencer on VDDD, clocked at 32 MHz, orders every wake-up with one schedule for each speed and raises READY. It keeps no state through sleep and needs no clock there.
 
 ```
   VDDA
-   +------------+  VBP  +------------+ VBN_M +--------------+ VBN_S +------------------+ OUT  +--------+
-   | lumba_iref |------>| lumba_bias |------>| lumba_hold   |------>| lumba_ota        |----->| output |--> VOUT
-   | beta mult. |       | M8, drain  |       | hold switch, |       | M1..M7, headers, |  |   | switch |
-   | start-up   |       | switch     |       | drivers      |       | drain switches,  |  |   | (hold) |
-   +------------+       +------------+       +--------------+       | Rz, Cc           |  |   +--------+
-         ^ BIAS_EN            ^ BIAS_EN        ^   ^   ^   ^        +------------------+  |
-         +--------------------+----------------+   |   |   |          ^ AMP_EN     INN <--+
-                                                   |   |   +-- PD     INP <-- VIN
-   +--------------------------+ bias_en, connect,  |   |
-   | lumba_seq (SV), on VDDD  |-- release ---------+---+
-   +--------------------------+ PD, CLK, RST_N in, READY out
+   +------------+  VBP  +------------+ VBN_M +---------------+ VBN_S +------------------+ OUT  +--------+
+   | lumba_iref |------>| lumba_bias |------>| lumba_hold    |------>| lumba_ota        |----->| output |--> VOUT
+   | beta mult. |       | M9 slave,  |       | hold switch,  |       | M1..M8, segments |  |   | switch |
+   | start-up   |       | pull-down  |       | drivers       |       | drain switches,  |  |   | (hold) |
+   +------------+       +------------+       +---------------+       | Rz, Cc           |  |   +--------+
+         ^ BIAS_EN            ^ BIAS_EN        ^  ^  ^  ^  ^         +------------------+  |
+         +--------------------+----------------+  |  |  |  |  AMP_EN, AMP_EN_FULL ^  INN <-+
+                                                  |  |  |  +-- PD                   INP <-- VIN
+   +--------------------------+ bias_en, connect, |  |  |
+   | lumba_seq (SV), on VDDD  |-- release, full --+--+--+
+   +--------------------------+ PD, LP, CLK, RST_N in, READY out
 ```
 
 ## Pins
@@ -29,47 +29,29 @@ The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devic
 | VIN | input | buffer input, 0.75 to 1.2 V |
 | VOUT | output | buffer output, into the ADC's 200 ohm switch and 2 pF |
 | PD | input | power-down, high asleep |
+| LP | input | speed of the next wake, high for low power; on VDDD, steady from the PD fall until 100 ns after it |
 | CLK | input | 32 MHz; may run or stop from the PD rise to the PD fall |
 | RST_N | input | reset, low active; asserted while awake it takes the macro to sleep |
 | READY | output | high once VOUT has settled, cleared by PD or RST_N |
 
 ## Results
 
-Every figure below is from `signoff run signoff/lumba.toml`, whose spec table is in build/signoff/lumba/spec/table.md after the run. The OTA core is simulated as its extracted layout (capacitance only), and the reference, bias and hold blocks as schematics with junction areas and estimated wire loads. The supply bench simulates the sequencer's routed netlist from the flow as the kit's hd cell transistors. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), with VDDD equal to VDDA.
+The table below is written by `make datasheet` from the last `signoff run signoff/lumba.toml` and `signoff run signoff/lumba_ota.toml` (build/signoff/lumba and build/signoff/lumba_ota, whose spec tables are in spec/table.md). It gives each row's worst figure over the corners and its conditions, the full-speed row on the left and its low-power twin (the row named NAME_lp) on the right, and a dash where a row has no twin. A wake that changes speed stands on the side of the speed that it wakes at. The OTA core is simulated as its extracted layout (capacitance only), and the reference, bias and hold blocks as schematics with junction areas and estimated wire loads. The supply bench simulates the sequencer's routed netlist from the flow as the kit's hd cell transistors. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low), with VDDD equal to VDDA.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| DC open-loop gain, vcm 0.75 to 1.2 V | at least 66 dB | 71.9 dB | ff_hot, vcm 0.75 V | extracted core, dcgain bench |
-| unity-gain bandwidth, vcm 0.75 to 1.2 V | at least 10 MHz | 10.96 MHz | ss_cold, vcm 0.75 V | extracted core, loop bench |
-| phase margin, vcm 0.75 to 1.2 V | at least 55 deg | 58.5 deg | ff_hot, vcm 1.2 V | extracted core, loop bench (double injection) |
-| unity-gain bandwidth and phase margin at vcm 0.9 V | at least 10 MHz, 55 deg | 11.1 MHz, 60.8 deg | ss_cold, ff_hot | extracted core, loop bench |
-| wake-up to 1 mV after 100 us of sleep | at most 2 us | 0.77 us | ss_cold | extracted core, wake bench |
-| READY after PD release | at most 2.5 us | 1.55 us | every corner | extracted core, wake bench |
-| READY less settling | at least 0 | 0.78 us | ss_cold | extracted core, wake bench |
-| READY less settling, wake after power-up reset | at least 0 | 0.69 us | ss_cold | extracted core, wake bench |
-| READY less settling, wake after RST_N while awake | at least 0 | 0.75 us | ss_cold | extracted core, wake bench |
-| wake-up from a sleep entered at 1.2 V, to 0.75 V | at most 2 us | 0.80 us | ss_cold | extracted core, wake bench |
-| held error of VBN_S at PD release | -600 to +500 mV | -88 mV | ff_hot, from 1.2 V | extracted core, wake bench |
-| held error of the load mirror's VGS | -850 to +850 mV | +527 mV | tt | extracted core, wake bench |
-| held error across Cc | -500 to +180 mV | -233 mV | ff_hot | extracted core, wake bench |
-| sleep-entry order, hold switch after AMP_EN, bias after hold switch | at least 0 | 5.7 ns, 10.3 ns | ff_hot | extracted core, wake bench |
-| reference start-up to 1% | at most 1 us | 0.20 us | ss_cold | schematic, startup bench |
-| reference start-up, 30 mismatch samples | at most 1 us | 0.19 us | tt | schematic, startup bench |
-| reference after a 100 us supply ramp | 0.99 to 1.01 | 1.000 | every corner | schematic, startup bench |
-| sleep current, VDDA and VDDD, CLK running | at most 100 nA | 11.6 nA (VDDA 0.9, VDDD 10.7) | ff_hot | extracted core and routed sequencer, supply bench |
-| active current, VDDA and VDDD | at most 160 uA | 60.0 uA (VDDA 59.5, VDDD 0.5) | tt | extracted core, supply bench |
-| offset sigma, 30 mismatch samples | at most 3 mV | 0.95 mV | tt | extracted core, offset bench |
-| wake-up, stretch | at most 1 us | 0.77 us | ss_cold | extracted core, wake bench |
-| input noise at 100 kHz, stretch | at most 40 nV/rtHz | 24.4 nV/rtHz | ff_hot | extracted core, noise bench (.noise estimate) |
-| model wake-up against the transistors | at most 15% | 0.9% | tt | model against the whole circuit, model bench |
-| sequencer bench failures around the model | 0 | 0 | | RTL and model in Icarus, logic bench |
-| unknown outputs after reset | 0 | 0 | | RTL and model in Icarus, logic bench |
-| routing and antenna violations | 0 | 0 | | routed sequencer, flow bench |
-| setup and hold slack, slow and fast, 5% derate | at least 0 | 3.75 ns, 0.13 ns | slow, fast | routed sequencer, flow bench |
+<!-- generated by scripts/datasheet.py from the last signoff run; do not edit -->
+No full `signoff run` of this revision, with the low-power speed, has been made yet, so the table is not filled in. `make test` runs it and then `make datasheet`, which writes the table here.
+<!-- end of generated results -->
 
-The OTA core alone is judged by `signoff run signoff/lumba_ota.toml`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Magic and netgen, and a phase margin of at least 55 deg in its own unity-gain bench on the extracted netlist (58.9 deg at ff_hot). Its area is 3121 um2. The specification asks for the offset from a schematic mismatch run: `signoff sim signoff/lumba.toml offset --corner tt --schematic` gives a sigma of 1.28 mV over the same 30 seeds, against 0.95 mV with the extracted core that `signoff run` simulates.
+The OTA core alone is also judged by `signoff run signoff/lumba_ota.toml` for zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match in Magic and netgen, besides its phase margin row above. The specification asks for the offset from a schematic mismatch run, which `signoff sim signoff/lumba.toml offset --corner tt --schematic` makes at both speeds: a sigma of 1.21 mV at full speed and 1.37 mV at low power over the same 30 seeds. The offset rows above are judged on the extracted core.
 
-The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value, the currents split between VDDA and VDDD, the wake-up sequence and the main curves. Its table and plots are generated by scripts/datasheet.py (`make datasheet`) from the runs above.
+A user of the macro should know the following about its speeds and the wake after power-up.
+
+- LP is sampled once in each wake, on the CLK rise at which the synchroniser first reads PD low, and the speed holds until the next sleep. A change of LP while awake or asleep takes effect at the next wake. READY rises 48 CLK cycles after that rise at full speed and 64 at low power (about 1.55 us and 2.05 us after the PD fall).
+- A wake at the other speed than the one before the sleep starts with more charge error on Cc, because the second stage's gate-source voltage held on it depends on the speed. Those wakes are judged by rows of their own in both directions (the `*_full_to_lp` and `*_lp_to_full` rows).
+- At full speed the crossover and phase margin are held 10% and 5 deg over the specification's limits at every corner on the extracted core (the `*_margin` rows), so that the wiring of the assembled macro does not use up the margin.
+- The first wake after power-up starts from the power-up state of Cc rather than a held charge, and VOUT overshoots before it settles. No row limits it, and its worst figure is printed under the table above.
+
+The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value at both speeds, the currents split between VDDA and VDDD, the wake-up sequence and the main curves. Its tables and plots are generated by scripts/datasheet.py (`make datasheet`) from the runs above.
 
 The real-number model, model/lumba_amp_model.sv, holds the sequencer's RTL and models the wake-up delay, slew, the fast rise and the line kick at release, a single pole at the loop's crossover and the input offset. Its parameters are given at each corner by the model bench, whose block runs simulate the reference, the hold network and the OTA, and its defaults are the figures at tt.
 
@@ -94,7 +76,7 @@ Both begin with `make setup`, which installs NumPy and Matplotlib for python3 an
 | `make model` | the model bench at tt: block runs, the model in Icarus and the transistor wake |
 | `make logic` | the sequencer's testbench around the model and its reset test, in Icarus |
 | `make flow` | the stock ORFS sky130hd flow on the sequencer, into build/flow/orfs, whose routed netlist `make seq-cells` reads |
-| `make datasheet` | the datasheet's table and plots from the last `make signoff` |
+| `make datasheet` | the datasheet's tables and plots, and the results table of this file, from the last `make signoff` |
 
 ## Tools
 
