@@ -17,6 +17,13 @@ set_input_delay 0 -clock clk [get_ports {pd rst_n}]
 set_max_delay 5 -ignore_clock_latency -from [get_ports {pd rst_n}]
 set_false_path -hold -from [get_ports {pd rst_n}]
 
+# lp is sampled by the speed flop once a wake and may change at any time.
+# A change at that edge picks either speed, and full reaches nothing before
+# release, N1 cycles later, so it keeps a bound on its delay and no hold check.
+set_input_delay 0 -clock clk [get_ports lp]
+set_max_delay 5 -ignore_clock_latency -from [get_ports lp]
+set_false_path -hold -from [get_ports lp]
+
 # outputs
 # the hold block samples no clock, so the outputs only have to settle within a period
 set_output_delay 0 -clock clk [all_outputs]
