@@ -8,9 +8,9 @@ import sys
 
 TOP = "lumba_seq"
 NAME = "lumba_seq_cells"
-PORTS = {"clk": "CLK", "rst_n": "RST_N", "pd": "PD", "bias_en": "BIAS_EN",
-         "connect": "CONNECT", "release_hold": "RELEASE", "ready": "READY"}
-INPUTS = ("clk", "rst_n", "pd")
+PORTS = {"clk": "CLK", "rst_n": "RST_N", "pd": "PD", "lp": "LP", "bias_en": "BIAS_EN",
+         "connect": "CONNECT", "release_hold": "RELEASE", "full": "FULL", "ready": "READY"}
+INPUTS = ("clk", "rst_n", "pd", "lp")
 SUPPLIES = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSA", "VNB": "VSSA"}
 CONSTANTS = {"0": "VSSA", "1": "VDDD"}
 
@@ -55,6 +55,9 @@ def net_names(module):
     for port, pin in PORTS.items():
         if port not in module["ports"]:
             raise NetlistError(f"port {port} is missing from the netlist")
+        direction = "input" if port in INPUTS else "output"
+        if module["ports"][port].get("direction") != direction:
+            raise NetlistError(f"port {port} is not an {direction}")
         bits = module["ports"][port]["bits"]
         if len(bits) != 1 or not isinstance(bits[0], int):
             raise NetlistError(f"port {port} is not one net")
