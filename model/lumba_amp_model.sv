@@ -46,21 +46,24 @@ module lumba_amp_model #(
   input  logic clk,
   input  logic rst_n,
   input  logic pd,
+  input  logic lp,
   output real  vout,
   output logic ready
 );
 
   localparam real Pi = 3.14159265358979;
 
-  logic bias_en, connect, release_hold;
+  logic bias_en, connect, release_hold, full;
 
   lumba_seq #(.N0(N0), .N1(N1), .N2(N2)) seq (
     .clk          (clk),
     .rst_n        (rst_n),
     .pd           (pd),
+    .lp           (lp),
     .bias_en      (bias_en),
     .connect      (connect),
     .release_hold (release_hold),
+    .full         (full),
     .ready        (ready)
   );
 

@@ -34,6 +34,7 @@ module lumba_amp_model_tb #(
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic pd = 1'b0;
+  logic lp = 1'b0;
   real  vout;
   logic ready;
   logic [3:0] outputs;

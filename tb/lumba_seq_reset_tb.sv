@@ -8,6 +8,7 @@ module lumba_seq_reset_tb;
   logic clk_run = 1'b0;
   logic rst_n = 1'bx;
   logic pd = 1'bx;
+  logic lp = 1'bx;
   logic ready;
   real  vin;
   real  vload = 0.0;
@@ -15,9 +16,9 @@ module lumba_seq_reset_tb;
   real  unknown_level;
 
   // outputs ever seen unknown since reset: bias_en, connect, release_hold,
-  // the sequencer's ready, the model's READY and VOUT
-  string output_name [6] = '{"bias_en", "connect", "release_hold", "seq.ready", "READY", "VOUT"};
-  bit    seen_unknown [6] = '{0, 0, 0, 0, 0, 0};
+  // full, the sequencer's ready, the model's READY and VOUT
+  string output_name [7] = '{"bias_en", "connect", "release_hold", "full", "seq.ready", "READY", "VOUT"};
+  bit    seen_unknown [7] = '{0, 0, 0, 0, 0, 0, 0};
   bit    watching = 1'b0;
   int    unknown_outputs = 0;
   int    samples = 0;
@@ -28,6 +29,7 @@ module lumba_seq_reset_tb;
     .clk   (clk),
     .rst_n (rst_n),
     .pd    (pd),
+    .lp    (lp),
     .vout  (vout),
     .ready (ready)
   );
@@ -39,14 +41,15 @@ module lumba_seq_reset_tb;
   endfunction
 
   task automatic sample(input string when);
-    bit unknown [6];
+    bit unknown [7];
 
     unknown[0] = $isunknown(dut.bias_en);
     unknown[1] = $isunknown(dut.connect);
     unknown[2] = $isunknown(dut.release_hold);
-    unknown[3] = $isunknown(dut.seq.ready);
-    unknown[4] = $isunknown(ready);
-    unknown[5] = !finite(vout);
+    unknown[3] = $isunknown(dut.full);
+    unknown[4] = $isunknown(dut.seq.ready);
+    unknown[5] = $isunknown(ready);
+    unknown[6] = !finite(vout);
     samples++;
     foreach (unknown[i]) begin
       if (unknown[i] && !seen_unknown[i])
@@ -63,7 +66,7 @@ module lumba_seq_reset_tb;
   endtask
 
   // every change of an output after the reset edge
-  always @(dut.bias_en or dut.connect or dut.release_hold or dut.seq.ready or ready or vout)
+  always @(dut.bias_en or dut.connect or dut.release_hold or dut.full or dut.seq.ready or ready or vout)
     if (watching) sample("on a change");
 
   initial begin
@@ -73,30 +76,31 @@ module lumba_seq_reset_tb;
     unknown_level = 0.0 / 0.0;
     vin = unknown_level;
 
-    // reset after time zero, with CLK and PD unknown
+    // reset after time zero, with CLK, PD and LP unknown
     #1;
     rst_n = 1'b0;
     #0.01;
     watching = 1'b1;
-    sample("in reset, CLK and PD unknown");
+    sample("in reset, CLK, PD and LP unknown");
     #100;
-    sample("in reset, CLK and PD unknown");
+    sample("in reset, CLK, PD and LP unknown");
 
-    // CLK running in reset, PD still unknown
-    run_clock("in reset, CLK running, PD unknown");
+    // CLK running in reset, PD and LP still unknown
+    run_clock("in reset, CLK running, PD and LP unknown");
 
-    // reset released in sleep, CLK unknown, then running
+    // reset released in sleep, CLK and LP unknown, then CLK running
     pd = 1'b1;
     clk_run = 1'b0;
     clk = 1'bx;
     #5;
     rst_n = 1'b1;
     #100;
-    sample("asleep, CLK unknown");
-    run_clock("asleep, CLK running");
+    sample("asleep, CLK and LP unknown");
+    run_clock("asleep, CLK running, LP unknown");
 
-    // one wake to READY
+    // one wake to READY, at full speed
     vin = 1.2;
+    lp = 1'b0;
     @(negedge clk);
     pd = 1'b0;
     repeat (dut.seq.N2 + 10) @(posedge clk);
@@ -104,15 +108,16 @@ module lumba_seq_reset_tb;
     sample("in READY");
     if (ready !== 1'b1) $display("NOTE READY not reached in the wake after reset");
 
-    // reset from READY, CLK and PD unknown again
+    // reset from READY, CLK, PD and LP unknown again
     rst_n = 1'b0;
     #0.01;
     pd = 1'bx;
+    lp = 1'bx;
     clk_run = 1'b0;
     clk = 1'bx;
     vin = unknown_level;
     #100;
-    sample("in reset from READY, CLK and PD unknown");
+    sample("in reset from READY, CLK, PD and LP unknown");
 
     watching = 1'b0;
     foreach (seen_unknown[i]) unknown_outputs += seen_unknown[i];

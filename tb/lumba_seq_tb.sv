@@ -12,18 +12,21 @@ module lumba_seq_tb;
   logic clk_run = 1'b1;
   logic rst_n;
   logic pd;
+  logic lp = 1'b0;
   logic ready;
   real  vin = 0.75;
   real  vload = 0.0;
   real  vout;
-  logic [3:0] outputs;
+  logic [4:0] outputs;
   int   failures = 0;
   int   wakes = 0;
   int   gated_edges = 0;
   int   ready_rises = 0;
 
-  // counts of the sequencer inside the model
-  int n0, n1, n2, full;
+  // counts of the sequencer inside the model, and the speed that the next
+  // schedule must show
+  int n0, n1, n2, n2l;
+  bit expect_lp = 1'b0;
   real offset_v, step_ns, switch_ns;
 
   // times of the last event of each kind, for the gated clock probe
@@ -36,12 +39,13 @@ module lumba_seq_tb;
     .clk   (clk),
     .rst_n (rst_n),
     .pd    (pd),
+    .lp    (lp),
     .vout  (vout),
     .ready (ready)
   );
 
   // Icarus 13 reports a concatenation as unknown in $isunknown, so test a vector
-  assign outputs = {ready, dut.release_hold, dut.connect, dut.bias_en};
+  assign outputs = {dut.full, ready, dut.release_hold, dut.connect, dut.bias_en};
 
   // clock, which stops at whatever level it has when clk_run falls
   always #(Period / 2) begin
@@ -149,9 +153,18 @@ module lumba_seq_tb;
     #(Period / 4);
   endtask
 
-  function automatic logic [3:0] expected(input int edges, input int bias_at);
-    return {edges >= bias_at + n2, edges >= bias_at + n1,
-            edges >= bias_at + n0, edges >= bias_at};
+  function automatic int settle_count();
+    return expect_lp ? n2l : n2;
+  endfunction
+
+  // CLK rises that take a wake well into READY
+  function automatic int wake_edges();
+    return settle_count() + 12;
+  endfunction
+
+  function automatic logic [4:0] expected(input int edges, input int bias_at);
+    return {edges >= bias_at && !expect_lp, edges >= bias_at + settle_count(),
+            edges >= bias_at + n1, edges >= bias_at + n0, edges >= bias_at};
   endfunction
 
   // The clear has just released. A CLK that is high then gives one gated
@@ -161,7 +174,7 @@ module lumba_seq_tb;
     bit good = 1'b1;
 
     #0.01;
-    check({name, " outputs low before the first edge"}, outputs == 4'b0000);
+    check({name, " outputs low before the first edge"}, outputs == 5'b00000);
     for (int edge_count = 1; edge_count <= edges; edge_count++) begin
       @(posedge clk);
       #1;
@@ -172,19 +185,19 @@ module lumba_seq_tb;
       end
     end
     if (!good) failures++;
-    if (edges >= full) wakes++;
+    if (edges >= wake_edges()) wakes++;
   endtask
 
   task automatic wake(input string name, input int edges = -1);
     set_pd(1'b0);
-    schedule(name, edges < 0 ? full : edges);
+    schedule(name, edges < 0 ? wake_edges() : edges);
   endtask
 
   // every output clears without a clock edge, and the model's output switch
   // opens within its switching time and one step
   task automatic cleared(input string name);
     #0.01;
-    check({name, " outputs clear without a clock edge"}, outputs == 4'b0000);
+    check({name, " outputs clear without a clock edge"}, outputs == 5'b00000);
     #(switch_ns + step_ns + 0.01);
     check({name, " VOUT follows the load"}, vout == vload);
   endtask
@@ -221,12 +234,43 @@ module lumba_seq_tb;
     #2;
   endtask
 
+  // speed changes
+  // The sequencer takes lp at the CLK rise that raises bias_en, the second
+  // after a pd fall in a low phase and the first after one in a high phase.
+  logic speeds [2] = '{1'b1, 1'b0};
+
+  // a wake with lp set to speed after the given CLK rises and delay from the
+  // pd fall, and the speed that the wake must show
+  task automatic wake_lp_change(input string name, input logic speed, input int rises,
+                                input real delay, input bit taken);
+    expect_lp = taken ? speed : lp;
+    set_pd(1'b0);
+    fork
+      schedule(name, wake_edges());
+      begin
+        repeat (rises) @(posedge clk);
+        #(delay);
+        lp = speed;
+      end
+    join
+  endtask
+
+  // the next wake after a speed change, from a fresh sleep
+  task automatic next_wake(input string name);
+    to_low();
+    sleep("READY");
+    cycles(5);
+    to_low();
+    expect_lp = lp;
+    wake({"next wake after ", name});
+  endtask
+
   initial begin
     $timeformat(-9, 3, " ns", 0);
     n0 = dut.seq.N0;
     n1 = dut.seq.N1;
     n2 = dut.seq.N2;
-    full = n2 + 12;
+    n2l = dut.seq.N2L;
     offset_v = dut.VOS_MV * 1.0e-3;
     step_ns = dut.STEP_NS;
     switch_ns = dut.T_SWITCH_NS;
@@ -247,19 +291,19 @@ module lumba_seq_tb;
     set_rst_n(1'b0);
     #5;
     check("no unknown output in reset", !$isunknown(outputs));
-    check("outputs low in reset", outputs == 4'b0000);
+    check("outputs low in reset", outputs == 5'b00000);
     cycles(3);
     to_low();
     set_rst_n(1'b1);
     cycles(10);
-    check("outputs low asleep", outputs == 4'b0000);
+    check("outputs low asleep", outputs == 5'b00000);
     next_wake_levels();
 
     // schedule from a pd fall in either clock phase
     to_low();
     wake("first wake");
     cycles(100);
-    check("outputs held in READY", outputs == 4'b1111);
+    check("outputs held in READY", outputs == 5'b11111);
     to_low();
     sleep("READY");
     cycles(20);
@@ -313,7 +357,7 @@ module lumba_seq_tb;
         cycles(5);
         to_low();
         set_rst_n(1'b1);
-        schedule({"after reset in ", state_name[i]}, full);
+        schedule({"after reset in ", state_name[i]}, wake_edges());
         to_low();
         sleep("READY");
         cycles(7);
@@ -330,7 +374,7 @@ module lumba_seq_tb;
     to_high();
     set_rst_n(1'b1);
     cycles(10);
-    check("reset released in sleep wakes nothing", outputs == 4'b0000);
+    check("reset released in sleep wakes nothing", outputs == 5'b00000);
     next_wake_levels();
     to_low();
     wake("after reset released in sleep");
@@ -345,7 +389,7 @@ module lumba_seq_tb;
     #500;
     set_rst_n(1'b1);
     #500;
-    check("reset in a stopped sleep wakes nothing", outputs == 4'b0000);
+    check("reset in a stopped sleep wakes nothing", outputs == 5'b00000);
     clk_run = 1'b1;
     cycles(5);
     to_low();
@@ -356,10 +400,10 @@ module lumba_seq_tb;
       mid_state(i);
       set_rst_n(1'b0);
       #0.01;
-      check({"short reset pulse in ", state_name[i], " clears"}, outputs == 4'b0000);
+      check({"short reset pulse in ", state_name[i], " clears"}, outputs == 5'b00000);
       #10;
       set_rst_n(1'b1);
-      schedule({"after a short reset pulse in ", state_name[i]}, full);
+      schedule({"after a short reset pulse in ", state_name[i]}, wake_edges());
     end
 
     // CLK stopped just after the pd rise, restarted before the pd fall
@@ -384,7 +428,7 @@ module lumba_seq_tb;
       wake($sformatf("pd fall with CLK stopped %s", levels[i]), 0);
       #500;
       clk_run = 1'b1;
-      schedule($sformatf("CLK restarted %s after the pd fall", levels[i]), full);
+      schedule($sformatf("CLK restarted %s after the pd fall", levels[i]), wake_edges());
     end
 
     // CLK running for part of the sleep, stopped, restarted and stopped again,
@@ -403,7 +447,7 @@ module lumba_seq_tb;
     wake("pd fall with CLK stopped a second time", 0);
     #200;
     clk_run = 1'b1;
-    schedule("CLK restarted after a second stop", full);
+    schedule("CLK restarted after a second stop", wake_edges());
 
     // CLK stopped for a long sleep, in the middle of a wake
     to_low();
@@ -418,14 +462,14 @@ module lumba_seq_tb;
     wake("pd fall after a long stop", 0);
     #300;
     clk_run = 1'b1;
-    schedule("CLK restarted after a long stop", full);
+    schedule("CLK restarted after a long stop", wake_edges());
 
     // pd pulses shorter than a clock period, in every state
     foreach (into_state[i]) begin
       mid_state(i);
       set_pd(1'b1);
       #0.01;
-      check({"short pd pulse in ", state_name[i], " clears"}, outputs == 4'b0000);
+      check({"short pd pulse in ", state_name[i], " clears"}, outputs == 5'b00000);
       #20;
       wake({"after a short pd pulse in ", state_name[i]});
     end
@@ -444,11 +488,126 @@ module lumba_seq_tb;
     #10;
     set_pd(1'b1);
     cycles(5);
-    check("short pd low pulses wake nothing", outputs == 4'b0000);
+    check("short pd low pulses wake nothing", outputs == 5'b00000);
     to_low();
     wake("after short pd low pulses");
 
-    // every full wake must have reached READY through the settling probe
+    // each speed, lp set in sleep
+    foreach (speeds[i]) begin
+      to_low();
+      sleep("READY");
+      lp = speeds[i];
+      expect_lp = speeds[i];
+      cycles(5);
+      to_low();
+      wake($sformatf("wake with lp %b", speeds[i]));
+      check($sformatf("outputs held in READY with lp %b", speeds[i]),
+            outputs == {~speeds[i], 4'b1111});
+    end
+
+    // lp changed one clock before the pd fall
+    foreach (speeds[i]) begin
+      to_low();
+      sleep("READY");
+      lp = ~speeds[i];
+      cycles(5);
+      to_low();
+      lp = speeds[i];
+      expect_lp = speeds[i];
+      #(Period);
+      wake($sformatf("lp to %b one clock before the pd fall", speeds[i]));
+    end
+
+    // lp changed one clock after the pd fall, which is before the speed is
+    // taken with CLK low at the fall and after it with CLK high
+    foreach (speeds[i]) begin
+      foreach (levels[j]) begin
+        to_low();
+        sleep("READY");
+        lp = ~speeds[i];
+        cycles(5);
+        if (levels[j] == "low") to_low();
+        else to_high();
+        wake_lp_change($sformatf("lp to %b one clock after a pd fall with CLK %s", speeds[i], levels[j]),
+                       speeds[i], 0, Period, levels[j] == "low");
+        next_wake($sformatf("lp to %b one clock after a pd fall with CLK %s", speeds[i], levels[j]));
+      end
+    end
+
+    // lp changed 2 ns either side of the CLK rise that takes it
+    foreach (speeds[i]) begin
+      to_low();
+      sleep("READY");
+      lp = ~speeds[i];
+      cycles(5);
+      to_low();
+      wake_lp_change($sformatf("lp to %b 2 ns before the speed is taken", speeds[i]),
+                     speeds[i], 1, Period - 2.0, 1'b1);
+      to_low();
+      sleep("READY");
+      lp = ~speeds[i];
+      cycles(5);
+      to_low();
+      wake_lp_change($sformatf("lp to %b 2 ns after the speed is taken", speeds[i]),
+                     speeds[i], 2, 2.0, 1'b0);
+      next_wake($sformatf("lp to %b 2 ns after the speed is taken", speeds[i]));
+    end
+
+    // lp changed while awake, in every state from BIAS to READY
+    foreach (speeds[i]) begin
+      for (int state = 1; state < 5; state++) begin
+        int rises;
+
+        rises = state < 4 ? into_state[state] : 2 + (speeds[i] ? n2 : n2l) + 5;
+        to_low();
+        sleep("READY");
+        lp = ~speeds[i];
+        cycles(5);
+        to_low();
+        wake_lp_change($sformatf("lp to %b in %s", speeds[i], state_name[state]),
+                       speeds[i], rises, Period / 4, 1'b0);
+        next_wake($sformatf("lp to %b in %s", speeds[i], state_name[state]));
+      end
+    end
+
+    // lp changed back and forth in sleep with CLK stopped, taken at the next wake
+    foreach (speeds[i]) begin
+      to_low();
+      sleep("READY, CLK to stop");
+      #1;
+      clk_run = 1'b0;
+      lp = speeds[i];
+      #1_000;
+      lp = ~speeds[i];
+      #1_000;
+      lp = speeds[i];
+      #1_000;
+      clk_run = 1'b1;
+      cycles(5);
+      to_low();
+      expect_lp = speeds[i];
+      wake($sformatf("lp to %b in a stopped sleep", speeds[i]));
+    end
+
+    // reset at full speed, lp raised in reset, released with pd low
+    to_low();
+    sleep("READY");
+    lp = 1'b0;
+    expect_lp = 1'b0;
+    cycles(5);
+    to_low();
+    wake("full speed before a reset");
+    to_low();
+    reset("reset at full speed");
+    lp = 1'b1;
+    cycles(5);
+    check("outputs low in reset with lp high", outputs == 5'b00000);
+    to_low();
+    set_rst_n(1'b1);
+    expect_lp = 1'b1;
+    schedule("lp raised in reset", wake_edges());
+
+    // every complete wake must have reached READY through the settling probe
     check("settling probe saw every READY rise", ready_rises >= wakes);
 
     $display("wakes = %0d", wakes);
