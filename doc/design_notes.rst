@@ -553,13 +553,9 @@ then gave 1.2% at tt, 1.5% at ss_cold and 1.2% at ff_hot
 the model settles 13% early at tt, and with the awake rise rate at release it
 settles 7% late.
 
-Note that the release block run repeats the wake's own release closely, with a
-shorter sleep and a reference that is not discharged. The model_wake row
-therefore checks that the model's schedule and its release equations put
-together reproduce the whole circuit, more than it checks the release
-physics independently. A fall at release is not measured and keeps the awake
-fall rate, the kick is given the same size at every input level, and the
-droop of the held nodes over a long sleep is not modelled.
+A fall at release is not measured and keeps the awake fall rate, the kick is
+given the same size at every input level, and the droop of the held nodes over
+a long sleep is not modelled.
 
 **Release error across the final value.** With Cc at 1.67 pF the release run
 at ss_cold approaches 1.2 V from below, crosses it about 140 ns after RELEASE,
@@ -571,6 +567,35 @@ starts at its peak where that stays under 1.5 mV. The model bench gives 0.9% at
 tt, 0.1% at ss_cold and 1.3% at ff_hot
 (``signoff sim signoff/lumba.toml model --corner CORNER``).
 
+**Release run repeated the wake.** The release block run once woke the whole
+amplifier from sources on the sequencer's own spacing, after a sleep with the
+load reset and the input stepped, so it repeated the wake's release closely and
+the model_wake row largely checked the model's schedule against a copy of its
+own input. The run now has no sleep and no wake sequence. The reference and
+the bias slave are enabled from sources throughout and never restart, PD stays
+low and BIAS_EN and CONNECT stay high, so the hold switch never opens, and
+only RELEASE is stepped. The amplifier starts awake at 0.75 V, is turned off
+for 2.5 us while the input moves to 1.2 V and the load is reset to 0 V, and is
+then released. Its held nodes see 2.5 us of an amplifier turned off by
+RELEASE in place of 100 us of sleep. A current source was not used for the
+master, because the op table puts M8 at 2.51 uA at tt and 1.86 uA at ss_cold,
+and a fixed current would give every corner the release of tt. At tt the kick
+moved from 62.3 mV to 67.4 mV, T_KICK from 57.7 ns to 56.3 ns and
+SLEW_RELEASE from 86.1 V/us to 85.7 V/us, and wake_error_pct went from 1.19%
+to 1.00% (``signoff sim signoff/lumba.toml model --corner tt``, the first
+with the old release run, both with the OTA core extracted).
+
+**Low-power release.** At lp = 1 the output jumps at release to about 0.8 V in
+30 ns, on the charge held on Cc, then climbs at the awake slew of about
+2 V/us, overshoots 1.2 V by about 10 mV and settles at 0.89 us. The model
+has no such knee. Its fast rise runs to the target, and the fit reads the slow
+climb as a kick of -96 mV with T_KICK of 77 ns, so the model stays below the
+transistors from 0.8 us on and settles at 0.97 us. The model bench gives
+wake_error_lp_pct = 8.2% against 1.0% at full speed
+(``signoff sim signoff/lumba.toml model --corner tt``). A release level,
+at which the fast rise hands over to the awake slew, would model the knee. It
+was not added, because the error is within the 15% of the model_wake_lp row.
+
 **Stimulus kept twice.** The model testbench repeats the PD, RST_N, CLK and
 load-reset timings of the wake deck by hand, and reads only vhold and vwake
 from it, so a change to the wake deck's sources must be made in the model
@@ -581,6 +606,7 @@ Both now take them from the package lumba_amp_model_defaults, which heads the
 model's own file.
 
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
-systematic offset of the circuit, about -0.07 mV at every corner. A top-level
-simulation that needs a random offset must set VOS_MV from the offset sigma of
-the datasheet.
+systematic offset of the circuit, -0.84 mV at full speed and -0.02 mV at low
+power at tt, with the split tail and sink. A top-level simulation that needs a
+random offset must set VOS_MV and VOS_MV_LP from the offset sigma of the
+datasheet.

@@ -1,28 +1,45 @@
 `timescale 1ns / 1ps
 
 module lumba_amp_model_tb #(
-  parameter int  N0 = lumba_amp_model_defaults::N0,
-  parameter int  N1 = lumba_amp_model_defaults::N1,
-  parameter int  N2 = lumba_amp_model_defaults::N2,
+  parameter int  N0  = lumba_amp_model_defaults::N0,
+  parameter int  N1  = lumba_amp_model_defaults::N1,
+  parameter int  N2  = lumba_amp_model_defaults::N2,
+  parameter int  N2L = lumba_amp_model_defaults::N2L,
 
-  // the model bench passes every figure of its block runs
-  parameter real T_REF_NS          = lumba_amp_model_defaults::T_REF_NS,
-  parameter real T_LINE_NS         = lumba_amp_model_defaults::T_LINE_NS,
-  parameter real T_SWITCH_NS       = lumba_amp_model_defaults::T_SWITCH_NS,
-  parameter real SLEW_RISE_V_US    = lumba_amp_model_defaults::SLEW_RISE_V_US,
-  parameter real SLEW_FALL_V_US    = lumba_amp_model_defaults::SLEW_FALL_V_US,
-  parameter real F_C_MHZ           = lumba_amp_model_defaults::F_C_MHZ,
-  parameter real VOS_MV            = lumba_amp_model_defaults::VOS_MV,
-  parameter real SLEW_RELEASE_V_US = lumba_amp_model_defaults::SLEW_RELEASE_V_US,
-  parameter real V_KICK_MV         = lumba_amp_model_defaults::V_KICK_MV,
-  parameter real T_KICK_NS         = lumba_amp_model_defaults::T_KICK_NS,
-  parameter real STEP_NS           = lumba_amp_model_defaults::STEP_NS,
+  // the model bench passes every figure of its block runs at both speeds
+  parameter real T_REF_NS             = lumba_amp_model_defaults::T_REF_NS,
+  parameter real T_LINE_NS            = lumba_amp_model_defaults::T_LINE_NS,
+  parameter real T_SWITCH_NS          = lumba_amp_model_defaults::T_SWITCH_NS,
+  parameter real SLEW_RISE_V_US       = lumba_amp_model_defaults::SLEW_RISE_V_US,
+  parameter real SLEW_FALL_V_US       = lumba_amp_model_defaults::SLEW_FALL_V_US,
+  parameter real F_C_MHZ              = lumba_amp_model_defaults::F_C_MHZ,
+  parameter real VOS_MV               = lumba_amp_model_defaults::VOS_MV,
+  parameter real SLEW_RELEASE_V_US    = lumba_amp_model_defaults::SLEW_RELEASE_V_US,
+  parameter real V_KICK_MV            = lumba_amp_model_defaults::V_KICK_MV,
+  parameter real T_KICK_NS            = lumba_amp_model_defaults::T_KICK_NS,
 
-  parameter real VDDD              = 1.8,
-  parameter real VHOLD             = 0.75,
-  parameter real VWAKE             = 1.2,
-  parameter real RECORD_FROM_NS    = 110000.0,
-  parameter real STOP_NS           = 117000.0
+  parameter real T_REF_NS_LP          = lumba_amp_model_defaults::T_REF_NS_LP,
+  parameter real T_LINE_NS_LP         = lumba_amp_model_defaults::T_LINE_NS_LP,
+  parameter real T_SWITCH_NS_LP       = lumba_amp_model_defaults::T_SWITCH_NS_LP,
+  parameter real SLEW_RISE_V_US_LP    = lumba_amp_model_defaults::SLEW_RISE_V_US_LP,
+  parameter real SLEW_FALL_V_US_LP    = lumba_amp_model_defaults::SLEW_FALL_V_US_LP,
+  parameter real F_C_MHZ_LP           = lumba_amp_model_defaults::F_C_MHZ_LP,
+  parameter real VOS_MV_LP            = lumba_amp_model_defaults::VOS_MV_LP,
+  parameter real SLEW_RELEASE_V_US_LP = lumba_amp_model_defaults::SLEW_RELEASE_V_US_LP,
+  parameter real V_KICK_MV_LP         = lumba_amp_model_defaults::V_KICK_MV_LP,
+  parameter real T_KICK_NS_LP         = lumba_amp_model_defaults::T_KICK_NS_LP,
+
+  parameter real STEP_NS              = lumba_amp_model_defaults::STEP_NS,
+
+  // speed of the last wake (LP) and of the wake before the sleep (LP_HOLD)
+  parameter bit  LP                   = 1'b0,
+  parameter bit  LP_HOLD              = 1'b0,
+
+  parameter real VDDD                 = 1.8,
+  parameter real VHOLD                = 0.75,
+  parameter real VWAKE                = 1.2,
+  parameter real RECORD_FROM_NS       = 110000.0,
+  parameter real STOP_NS              = 117000.0
 );
 
   localparam real Period = 31.25;
@@ -34,17 +51,35 @@ module lumba_amp_model_tb #(
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic pd = 1'b0;
+  logic lp = 1'b0;
   real  vout;
   logic ready;
   logic [3:0] outputs;
   int   record;
 
   lumba_amp_model #(
-    .N0(N0), .N1(N1), .N2(N2),
-    .T_REF_NS(T_REF_NS), .T_LINE_NS(T_LINE_NS), .T_SWITCH_NS(T_SWITCH_NS),
-    .SLEW_RISE_V_US(SLEW_RISE_V_US), .SLEW_FALL_V_US(SLEW_FALL_V_US),
-    .F_C_MHZ(F_C_MHZ), .VOS_MV(VOS_MV), .SLEW_RELEASE_V_US(SLEW_RELEASE_V_US),
-    .V_KICK_MV(V_KICK_MV), .T_KICK_NS(T_KICK_NS), .STEP_NS(STEP_NS)
+    .N0(N0), .N1(N1), .N2(N2), .N2L(N2L),
+    .T_REF_NS(T_REF_NS),
+    .T_REF_NS_LP(T_REF_NS_LP),
+    .T_LINE_NS(T_LINE_NS),
+    .T_LINE_NS_LP(T_LINE_NS_LP),
+    .T_SWITCH_NS(T_SWITCH_NS),
+    .T_SWITCH_NS_LP(T_SWITCH_NS_LP),
+    .SLEW_RISE_V_US(SLEW_RISE_V_US),
+    .SLEW_RISE_V_US_LP(SLEW_RISE_V_US_LP),
+    .SLEW_FALL_V_US(SLEW_FALL_V_US),
+    .SLEW_FALL_V_US_LP(SLEW_FALL_V_US_LP),
+    .F_C_MHZ(F_C_MHZ),
+    .F_C_MHZ_LP(F_C_MHZ_LP),
+    .VOS_MV(VOS_MV),
+    .VOS_MV_LP(VOS_MV_LP),
+    .SLEW_RELEASE_V_US(SLEW_RELEASE_V_US),
+    .SLEW_RELEASE_V_US_LP(SLEW_RELEASE_V_US_LP),
+    .V_KICK_MV(V_KICK_MV),
+    .V_KICK_MV_LP(V_KICK_MV_LP),
+    .T_KICK_NS(T_KICK_NS),
+    .T_KICK_NS_LP(T_KICK_NS_LP),
+    .STEP_NS(STEP_NS)
   ) dut (.*);
 
   task automatic at(input real time_ns);
@@ -94,6 +129,15 @@ module lumba_amp_model_tb #(
     pd = 1'b1;
     at(110500.5);
     pd = 1'b0;
+  end
+
+  // speed, changed in the middle of the sleep so that it takes effect at the
+  // next wake
+  initial begin
+    at(0.001);
+    lp = LP_HOLD;
+    at(60000.5);
+    lp = LP;
   end
 
   // input, stepped in sleep and back during the reset

@@ -1,4 +1,5 @@
-"""The model bench: block runs give the model's parameters, then the model and the transistor wake run.
+"""The model bench: block runs at each speed give the model's parameters, then the model and the
+transistor wake run at each speed.
 
 It runs as a signoff command bench, once a corner, in $SIGNOFF_DIR, and
 includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in every deck.
@@ -130,28 +131,67 @@ def run_deck(name, source, folder, header, netlist, parameters=None):
     return log
 
 
-def block_figures(folder, header, netlist, wake_level):
-    """The model's parameters from the block runs."""
+# speed of each figure set, by the suffix that its figures and parameters carry
+# The low-power wake sleeps at low power too, as the wake_lp row does.
+SPEEDS = {
+    "full": {"lp": 0, "lphold": 0},
+    "low_power": {"lp": 1, "lphold": 1},
+}
+
+UNITS = ("_v_us", "_ns", "_us", "_mhz", "_mv", "_deg", "_pct")
+
+
+def low_power_name(name):
+    """A figure's name at low power: _lp put in before its unit."""
+    for unit in UNITS:
+        if name.endswith(unit) and len(name) > len(unit):
+            return name[:-len(unit)] + "_lp" + unit
+    raise ValueError(f"figure {name!r} has no unit that the model bench knows")
+
+
+def speed_names(figures, speed):
+    """figures with their names at speed."""
+    if speed == "full":
+        return dict(figures)
+    return {low_power_name(name): value for name, value in figures.items()}
+
+
+def block_figures(folder, header, netlist, wake_level, lp):
+    """The model's parameters from the block runs at one speed."""
+    speed = {"lp": lp}
     figures = {}
-    run_deck("delays", "benches/model/delays.sp", folder, header, netlist)
+    run_deck("delays", "benches/model/delays.sp", folder, header, netlist, speed)
     figures.update(model_figures.delay_figures(read_table(os.path.join(folder, "delays.txt"))))
-    run_deck("slew", "benches/model/slew.sp", folder, header, netlist)
+    run_deck("slew", "benches/model/slew.sp", folder, header, netlist, speed)
     figures.update(model_figures.slew_figures(read_table(os.path.join(folder, "slew.txt"))))
-    log = run_deck("loop", LOOP_DECK, folder, header, netlist, {"vcm": wake_level})
+    log = run_deck("loop", LOOP_DECK, folder, header, netlist, dict(speed, vcm=wake_level))
     figures.update(model_figures.loop_figures(log))
-    run_deck("release", "benches/model/release.sp", folder, header, netlist)
+    run_deck("release", "benches/model/release.sp", folder, header, netlist, speed)
     figures.update(model_figures.release_figures(read_table(os.path.join(folder, "release.txt"))))
-    log = run_deck("offset", OFFSET_DECK, folder, header, netlist)
+    log = run_deck("offset", OFFSET_DECK, folder, header, netlist, speed)
     figures.update(model_figures.offset_figures(log))
     return figures
 
 
-def model_wake(folder, figures, wake_parameters, vddd):
+def model_overrides(full, low_power):
+    """The model's parameters at both speeds, from the block figures of each."""
+    overrides = {}
+    for speed, figures in (("full speed", full), ("low power", low_power)):
+        missing = sorted(set(PARAMETERS.values()) - set(figures))
+        if missing:
+            raise ValueError(f"the block runs at {speed} gave no " + ", ".join(missing))
+    for name, figure in PARAMETERS.items():
+        overrides[name] = full[figure]
+        overrides[name + "_LP"] = low_power[figure]
+    return overrides
+
+
+def model_wake(folder, overrides, wake_parameters, vddd, speed):
     """Settling of the model driven as the transistor wake bench drives the circuit."""
-    overrides = {name: figures[figure] for name, figure in PARAMETERS.items()}
-    overrides.update(VDDD=vddd, VHOLD=wake_parameters["vhold"], VWAKE=wake_parameters["vwake"])
+    overrides = dict(overrides, VDDD=vddd, VHOLD=wake_parameters["vhold"], VWAKE=wake_parameters["vwake"])
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", MODEL_TOP, "-o", "model.vvp"]
     command += [f"-P{MODEL_TOP}.{name}={value:.6f}" for name, value in overrides.items()]
+    command += [f"-P{MODEL_TOP}.LP={speed['lp']}", f"-P{MODEL_TOP}.LP_HOLD={speed['lphold']}"]
     command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     run(command, folder, "model_build.log")
     log = run(["vvp", "-n", "model.vvp"], folder, "model_run.log")
@@ -160,9 +200,9 @@ def model_wake(folder, figures, wake_parameters, vddd):
     return model_figures.model_settle(read_table(os.path.join(folder, "model.txt")))
 
 
-def transistor_wake(folder, header, netlist):
+def transistor_wake(folder, header, netlist, speed):
     """Settling of the whole circuit in the wake bench's own deck and measurement."""
-    run_deck("wake", WAKE_DECK, folder, header, netlist)
+    run_deck("wake", WAKE_DECK, folder, header, netlist, speed)
     figures = wake_figures.wake_figures(read_table(os.path.join(folder, "wake.txt")))
     return {"settle_transistor_us": figures["settle_us"], "ready_transistor_us": figures["ready_us"]}
 
@@ -186,11 +226,24 @@ def main():
         if missing:
             raise ValueError(f"{WAKE_DECK} sets no " + ", ".join(missing))
 
-        figures = block_figures(folder, header, netlist, wake_parameters["vwake"])
-        figures.update(model_wake(folder, figures, wake_parameters, vddd))
-        figures.update(transistor_wake(folder, header, netlist))
-        figures["wake_error_pct"] = model_figures.wake_error_pct(figures["settle_model_us"],
-                                                                 figures["settle_transistor_us"])
+        # block runs at each speed, in a folder each
+        blocks = {}
+        for speed, settings in SPEEDS.items():
+            os.makedirs(os.path.join(folder, speed), exist_ok=True)
+            blocks[speed] = block_figures(os.path.join(folder, speed), header, netlist,
+                                          wake_parameters["vwake"], settings["lp"])
+        overrides = model_overrides(blocks["full"], blocks["low_power"])
+
+        # the model and the transistors wake at each speed
+        figures = {}
+        for speed, settings in SPEEDS.items():
+            run_folder = os.path.join(folder, speed)
+            found = dict(blocks[speed])
+            found.update(model_wake(run_folder, overrides, wake_parameters, vddd, settings))
+            found.update(transistor_wake(run_folder, header, netlist, settings))
+            found["wake_error_pct"] = model_figures.wake_error_pct(found["settle_model_us"],
+                                                                   found["settle_transistor_us"])
+            figures.update(speed_names(found, speed))
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():

@@ -147,13 +147,13 @@ def release_figures(table):
     fit keeps to the error's last excursion to one side of the final value, and
     runs from the excursion's peak where that stays under KICK_HIGH.
     """
-    table = columns(table, ["time", "v(release)", "v(xdut.amp_en)", "v(xdut.amp_en_b)", "v(vout)"])
+    table = columns(table, ["time", "v(release)", "v(amp_en)", "v(amp_en_b)", "v(vout)"])
     t, vout = table["time"], table["v(vout)"]
     stop = t[-1]
     releases = crossing_times(t, table["v(release)"], logic_level(t, table["v(release)"]), rising=True)
     if len(releases) == 0:
         raise ValueError("RELEASE never rises")
-    on = switch_closed(t, table["v(xdut.amp_en)"], table["v(xdut.amp_en_b)"], releases[-1], stop)
+    on = switch_closed(t, table["v(amp_en)"], table["v(amp_en_b)"], releases[-1], stop)
     slew = step_slew(t, vout, on, stop, rising=True)
 
     final = average(t, vout, stop - FINAL_SPAN, stop)

@@ -129,7 +129,7 @@ class ReleaseTest(unittest.TestCase):
 
     def test_swapped_enables_fail(self):
         table = read_table(case("model_release.dat"))
-        table["v(xdut.amp_en)"], table["v(xdut.amp_en_b)"] = table["v(xdut.amp_en_b)"], table["v(xdut.amp_en)"]
+        table["v(amp_en)"], table["v(amp_en_b)"] = table["v(amp_en_b)"], table["v(amp_en)"]
         with self.assertRaises(ValueError):
             model_figures.release_figures(table)
 

@@ -1,44 +1,51 @@
-lumba model block run: output and line at release, after a sleep with the load reset
-.include spice/lumba_amp.spice
+lumba model block run: hold block and OTA at release onto a reset load
 .param lp=0
 .param vhold=0.75 vwake=1.2
 
 * supply
 VDD VDDA 0 {vdd}
 
-* sequencer outputs
-* Awake from the operating point, all cleared together at the sleep entry at
-* 1 us, then BIAS_EN, CONNECT and RELEASE at 2, 10 and 18 periods of 32 MHz
-* after the PD fall at 6 us, as the sequencer spaces them.
-VPD PD_S 0 pwl(0 0 1u 0 1.001u {vddd} 6u {vddd} 6.001u 0)
-RPD PD_S PD 1k
-VBE BE_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.0625u 0 6.0635u {vddd})
-RBE BE_S BIAS_EN 1k
-VCON CON_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.3125u 0 6.3135u {vddd})
+* reference and bias slave, enabled throughout
+* They run from the operating point and are not restarted, so VBN_M is the
+* master's level at the corner with no start-up or sleep behind it.
+VBEN BEN 0 {vdd}
+VBENB BENB 0 0
+XIREF VDDA 0 VBP BEN BENB lumba_iref
+XBIAS VDDA 0 VBP VBN_M BEN BENB lumba_bias
+
+* controls
+* PD stays low and BIAS_EN and CONNECT high, so the hold switch never opens.
+* Only RELEASE is stepped: the amplifier is awake from the operating point,
+* off from 0.5 us to 3 us, and released at 3 us.
+VPD PD 0 0
+VBE BE_S 0 {vddd}
+RBE BE_S BIAS_EN_IN 1k
+VCON CON_S 0 {vddd}
 RCON CON_S CONNECT 1k
 VFULL FULL_S 0 {vdd*(1-lp)}
 RFULL FULL_S FULL 1k
-VREL REL_S 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 6.5625u 0 6.5635u {vddd})
+VREL REL_S 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 3u 0 3.001u {vddd})
 RREL REL_S RELEASE 1k
 
-* input held while awake, stepped to the wake's level in sleep
-VIN IN_S 0 pwl(0 {vhold} 2u {vhold} 2.01u {vwake})
+* hold block and OTA, in unity gain from 1 kohm
+XHOLD VDDA 0 PD BIAS_EN_IN CONNECT RELEASE FULL VBN_M VBN_S OUT VOUT BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B AMP_EN_FULL lumba_hold
+XOTA VDDA 0 INP OUT OUT VBN_M VBN_S BIAS_EN AMP_EN AMP_EN_B AMP_EN_FULL lumba_ota
+VIN IN_S 0 pwl(0 {vhold} 1u {vhold} 1.01u {vwake})
 RIN IN_S INP 1k
-XDUT VDDA 0 INP OUT OUT VOUT PD BIAS_EN CONNECT RELEASE FULL lumba_amp
 
-* adc sampling load, reset to 0 V by its switch in sleep
+* adc sampling load, reset to 0 V while the amplifier is off
 RL VOUT OL 200
 CL OL 0 2p
-VRES RES_S 0 pwl(0 0 3u 0 3.001u {vdd} 5.5u {vdd} 5.501u 0)
+VRES RES_S 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0)
 RRES RES_S RES 1k
 XRES OL RES 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 .control
 set num_threads=1
-save v(release) v(xdut.amp_en) v(xdut.amp_en_b) v(vout) v(xdut.vbn_s)
-tran 0.1n 8u 0 0.5n
+save v(release) v(amp_en) v(amp_en_b) v(vout) v(vbn_s)
+tran 0.1n 5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata release.txt v(release) v(xdut.amp_en) v(xdut.amp_en_b) v(vout) v(xdut.vbn_s)
+wrdata release.txt v(release) v(amp_en) v(amp_en_b) v(vout) v(vbn_s)
 .endc
 .end
