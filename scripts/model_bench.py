@@ -131,7 +131,7 @@ def run_deck(name, source, folder, header, netlist, parameters=None):
     return log
 
 
-# speed of each figure set, by the suffix that its figures and parameters carry
+# wake settings of each speed, by the name of its run folder
 # The low-power wake sleeps at low power too, as the wake_lp row does.
 SPEEDS = {
     "full": {"lp": 0, "lphold": 0},
