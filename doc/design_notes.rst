@@ -612,11 +612,13 @@ random offset must set VOS_MV and VOS_MV_LP from the offset sigma of the
 datasheet.
 
 **LP sampled without a synchroniser.** The sequencer reads LP on the CLK rise
-at which the PD synchroniser first reads PD low, straight into the flop that
-holds the speed. An LP edge close to that rise can leave the speed flop
-metastable for that wake, so the datasheet asks for LP to be steady from the
-PD fall until 100 ns after it. No bench drives an LP edge near that rise, and
-the sequencer's testbenches in tb/ do not drive LP at this revision.
+at which bias_en rises, straight into the flop that holds the speed. An LP edge
+close to that rise can leave the flop metastable, but nothing reads full before
+RELEASE, 16 cycles later (500 ns), and the READY count compares it only from
+count 47, so a second flop would add a cycle and no safety. Such an edge picks
+either speed for that wake, so the datasheet asks for LP to be steady from the
+PD fall until 100 ns after it. The logic bench changes LP 2 ns either side of
+that rise and checks which wake takes the new speed.
 
 **Overshoot of the first wake at low power.** The wake after power-up at low
 power overshoots more than at full speed: 966 mV against 775 mV at tt, from
