@@ -260,6 +260,47 @@ margin at both speeds. The sink of 48 units with M6 at 90 um was taken. It
 costs about 21 uA at full speed over the first release and keeps the low-power
 margin within 0.2 deg of the widest M6.
 
+That choice left the low-power phase margin at 55.8 deg at ff_hot on the
+extracted core, and 54.8 deg at the ff_hot_low crossing at vcm 1.2 V
+(``signoff sim sweeps/crossings.toml loop --at lp=1``). The last candidates were
+run on the extracted core, with the loop bench at ff_hot and ss_cold and the
+crossing ff_hot_low, all with 48 sink units (80.7 uA at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M6, Rz
+     - crossover, full speed
+     - phase margin, full speed
+     - phase margin at lp = 1, ff_hot and ff_hot_low
+     - worst DC gain
+   * - 90/1.5 um, 24 um
+     - 13.68 MHz
+     - 60.9 deg
+     - 56.7 deg, 55.6 deg
+     - not run
+   * - 90/1.5 um, 25 um
+     - 14.91 MHz
+     - 58.5 deg
+     - 57.5 deg, 56.4 deg
+     - not run
+   * - 72/1.2 um, 23 um
+     - 12.20 MHz
+     - 71.8 deg
+     - 59.1 deg, 58.0 deg
+     - 70.2 dB
+   * - 60/1.0 um, 23 um
+     - 11.84 MHz
+     - 76.9 deg
+     - 60.5 deg, not run
+     - 68.8 dB
+
+M6 at the same W/L and a shorter channel keeps its current and inversion
+level and shrinks its gate at X by a third, which raises the pole behind Rz at
+both speeds. W=72 L=1.2 was taken, since L = 1.0 brings the crossover close to
+11 MHz and costs 1.4 dB of gain. With it, the sink could not go back to 32
+units (59.6 uA): the full-speed crossover fell to 10.47 MHz at ss_cold.
+
 **Held charge across a speed change.** The wake that changes speed starts
 with Cc at the other speed's level. On the schematic at ss_cold, a
 low-power sleep leaves Cc 0.46 V from the level that a full-speed wake

@@ -37,8 +37,8 @@ XM5F DRAIN5F VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=5 ad=1.74 a
 XMF5F TAIL AMP_EN_FULL DRAIN5F VSSA sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * second stage
-* ic 25, narrower than for the most gm6 since its gate at X is the third pole behind Rz, L = 1.5 for gain
-XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=90 L=1.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
+* ic 25, short and narrow for a small gate at X, which sets the third pole behind Rz, L = 1.2 keeps 70 dB
+XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1.2 nf=10 ad=10.44 as=12.53 pd=74.9 ps=89.88
 * switch, 8 mV drop at 60 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
