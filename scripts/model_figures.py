@@ -145,7 +145,8 @@ def release_figures(table):
     v_kick exp(-(t - t_on) / t_kick), fitted through the last instants at which
     it leaves KICK_HIGH and KICK_LOW, with v_kick in mV and t_kick in ns. The
     fit keeps to the error's last excursion to one side of the final value, and
-    runs from the excursion's peak where that stays under KICK_HIGH.
+    runs from the excursion's peak where that stays under KICK_HIGH. A kick
+    larger than the output's step is read as no kick.
     """
     table = columns(table, ["time", "v(release)", "v(amp_en)", "v(amp_en_b)", "v(vout)"])
     t, vout = table["time"], table["v(vout)"]
@@ -176,9 +177,17 @@ def release_figures(table):
     if not (level > KICK_LOW and low > high):
         raise ValueError(f"the output's last excursion does not pass {KICK_LOW * 1e3:g} mV")
     t_kick = (low - high) / math.log(level / KICK_LOW)
+    kick = level * math.exp((high - on) / t_kick)
+
+    # An excursion that, traced back to the switch closing, outgrows the whole
+    # step cannot come from the release. It is the overshoot that ends a slow
+    # rise, which the model's single pole does not make, so the kick is left out.
+    step = abs(final - value_at(t, vout, on))
+    if kick > step:
+        kick = 0.0
     return {
         "slew_release_v_us": slew * 1e-6,
-        "v_kick_mv": float(sign) * level * math.exp((high - on) / t_kick) * 1e3,
+        "v_kick_mv": float(sign) * kick * 1e3,
         "t_kick_ns": t_kick * 1e9,
     }
 

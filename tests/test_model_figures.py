@@ -156,6 +156,15 @@ class ReleaseTest(unittest.TestCase):
         self.assertAlmostEqual(figures["v_kick_mv"], -6.0, delta=0.01)
         self.assertAlmostEqual(figures["t_kick_ns"], 80.0, delta=0.01)
 
+    # the output rises at 5 V/us to 8 mV past 1.2 V, 241.6 ns after the switch
+    # closes, and its error then falls on 8 mV exp(-t / 12 ns), an overshoot
+    # that traced back to the switch closing would be far larger than the step
+    def test_late_overshoot_is_no_kick(self):
+        figures = model_figures.release_figures(read_table(case("model_release_late.dat")))
+        self.assertAlmostEqual(figures["slew_release_v_us"], 5.0, delta=0.05)
+        self.assertEqual(figures["v_kick_mv"], 0.0)
+        self.assertAlmostEqual(figures["t_kick_ns"], 12.0, delta=0.1)
+
     def test_no_release_fails(self):
         table = read_table(case("model_release.dat"))
         table["v(release)"] = 0 * table["v(release)"]

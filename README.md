@@ -46,7 +46,7 @@ The OTA core alone is also judged by `signoff run signoff/lumba_ota.toml` for ze
 
 A user of the macro should know the following about its speeds and the wake after power-up.
 
-- LP is sampled once in each wake, on the CLK rise at which the synchroniser first reads PD low, and the speed holds until the next sleep. A change of LP while awake or asleep takes effect at the next wake. READY rises 48 CLK cycles after that rise at full speed and 64 at low power (about 1.55 us and 2.05 us after the PD fall).
+- LP is sampled once in each wake, on the CLK rise that ends the PD synchroniser and starts the bias (the second rise after the PD fall), and the speed holds until the next sleep. A change of LP while awake or asleep takes effect at the next wake. READY rises 48 CLK cycles after that rise at full speed and 64 at low power (about 1.55 us and 2.05 us after the PD fall).
 - A wake at the other speed than the one before the sleep starts with more charge error on Cc, because the second stage's gate-source voltage held on it depends on the speed. Those wakes are judged by rows of their own in both directions (the `*_full_to_lp` and `*_lp_to_full` rows).
 - At full speed the crossover and phase margin are held 10% and 5 deg over the specification's limits at every corner on the extracted core (the `*_margin` rows), so that the wiring of the assembled macro does not use up the margin.
 - The first wake after power-up starts from the power-up state of Cc rather than a held charge, and VOUT overshoots before it settles. No row limits it, and its worst figure is printed under the table above.
