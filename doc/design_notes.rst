@@ -628,14 +628,19 @@ with the old release run, both with the OTA core extracted).
 
 **Low-power release.** At lp = 1 the output jumps at release to about 0.8 V in
 30 ns, on the charge held on Cc, then climbs at the awake slew of about
-2 V/us, overshoots 1.2 V by about 10 mV and settles at 0.89 us. The model
-has no such knee. Its fast rise runs to the target, and the fit reads the slow
-climb as a kick of -96 mV with T_KICK of 77 ns, so the model stays below the
-transistors from 0.8 us on and settles at 0.97 us. The model bench gives
-wake_error_lp_pct = 8.2% against 1.0% at full speed
-(``signoff sim signoff/lumba.toml model --corner tt``). A release level,
-at which the fast rise hands over to the awake slew, would model the knee. It
-was not added, because the error is within the 15% of the model_wake_lp row.
+2 V/us, overshoots 1.2 V and settles at 0.89 us. The model has no such knee.
+With M6 at W=90 L=1.5 the fit read the slow climb as a kick of -96 mV with
+T_KICK of 77 ns, and wake_error_lp_pct was 8.2%. With M6 at W=72 L=1.2 the
+climb overshoots 1.2 V by 8 mV, 250 ns after the switch closes, and the fit,
+traced back to the switch closing, read a kick of 6e12 mV, so the model never
+settled and the row read 291%. An excursion that outgrows the whole step is
+now read as the overshoot that ends the slow climb and not as a kick, and the
+low-power kick is zero. The model bench then gives wake_error_lp_pct = 6.0%
+(model 0.84 us, transistors 0.89 us) against 1.0% at full speed
+(``signoff sim signoff/lumba.toml model --corner tt``, OTA core extracted). A
+release level, at which the fast rise hands over to the awake slew, would
+model the knee. It was not added, because the error is within the 15% of the
+model_wake_lp row.
 
 **Stimulus kept twice.** The model testbench repeats the PD, RST_N, CLK and
 load-reset timings of the wake deck by hand, and reads only vhold and vwake
@@ -647,7 +652,7 @@ Both now take them from the package lumba_amp_model_defaults, which heads the
 model's own file.
 
 **Offset at a plain corner.** With no mismatch the model bench's offset is the
-systematic offset of the circuit, -0.84 mV at full speed and -0.02 mV at low
+systematic offset of the circuit, -0.79 mV at full speed and +0.03 mV at low
 power at tt, with the split tail and sink. A top-level simulation that needs a
 random offset must set VOS_MV and VOS_MV_LP from the offset sigma of the
 datasheet.

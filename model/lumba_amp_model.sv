@@ -11,14 +11,14 @@ package lumba_amp_model_defaults;
   // sim signoff/lumba.toml model --corner tt), on the extracted OTA core.
   parameter real T_REF_NS          = 115.2;
   parameter real T_LINE_NS         = 359.8;
-  parameter real T_SWITCH_NS       = 3.83;
-  parameter real SLEW_RISE_V_US    = 5.38;
-  parameter real SLEW_FALL_V_US    = 5.37;
-  parameter real F_C_MHZ           = 17.11;
-  parameter real VOS_MV            = -0.842;
-  parameter real SLEW_RELEASE_V_US = 85.7;
-  parameter real V_KICK_MV         = 67.4;
-  parameter real T_KICK_NS         = 56.3;
+  parameter real T_SWITCH_NS       = 3.82;
+  parameter real SLEW_RISE_V_US    = 5.13;
+  parameter real SLEW_FALL_V_US    = 5.31;
+  parameter real F_C_MHZ           = 17.12;
+  parameter real VOS_MV            = -0.788;
+  parameter real SLEW_RELEASE_V_US = 98.8;
+  parameter real V_KICK_MV         = 59.1;
+  parameter real T_KICK_NS         = 56.9;
 
   // the same figures at low power
   parameter real T_REF_NS_LP          = 115.2;
@@ -26,11 +26,11 @@ package lumba_amp_model_defaults;
   parameter real T_SWITCH_NS_LP       = 3.82;
   parameter real SLEW_RISE_V_US_LP    = 1.96;
   parameter real SLEW_FALL_V_US_LP    = 1.92;
-  parameter real F_C_MHZ_LP           = 3.925;
-  parameter real VOS_MV_LP            = -0.022;
-  parameter real SLEW_RELEASE_V_US_LP = 27.1;
-  parameter real V_KICK_MV_LP         = -96.2;
-  parameter real T_KICK_NS_LP         = 77.1;
+  parameter real F_C_MHZ_LP           = 3.941;
+  parameter real VOS_MV_LP            = 0.033;
+  parameter real SLEW_RELEASE_V_US_LP = 28.2;
+  parameter real V_KICK_MV_LP         = 0.0;
+  parameter real T_KICK_NS_LP         = 11.6;
 
   parameter real STEP_NS           = 0.25;
 endpackage
