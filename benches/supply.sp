@@ -36,11 +36,13 @@ XRES OL RES 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 p
 .control
 set num_threads=1
 save i(VDD) i(VDDD) v(ready)
-tran 1n 95u 0 20n
+* The sequencer's leakage still falls through sleep, so this window reads high,
+* VDDD 15.7 nA at ff_hot from 30 to 50 us against 12.5 nA from 60 to 95 us.
+tran 1n 50u 0 20n
 meas tran analog_active avg i(VDD) from=7u to=10u
 meas tran digital_active avg i(VDDD) from=7u to=10u
-meas tran analog_asleep avg i(VDD) from=40u to=95u
-meas tran digital_asleep avg i(VDDD) from=40u to=95u
+meas tran analog_asleep avg i(VDD) from=30u to=50u
+meas tran digital_asleep avg i(VDDD) from=30u to=50u
 meas tran ready_high min v(ready) from=7u to=10u
 let active_ua = -(analog_active + digital_active)*1e6
 let sleep_na = -(analog_asleep + digital_asleep)*1e9

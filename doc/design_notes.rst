@@ -457,6 +457,15 @@ mirror has no ACM prediction in the table.
 Benches and logic
 -----------------
 
+**Supply bench over the CI time.** With the larger tail row and M6 drawn,
+one supply run took about 20 minutes (95 us with CLK at 32 MHz through sleep),
+and ``signoff run signoff/lumba.toml`` took 23 minutes, which left no room in
+the 30 minutes of CI. The sleep window moved from 40 to 95 us to 30 to 50 us and
+the run now stops at 50 us. The sequencer's leakage is still falling then, so
+the new window reads high: at ff_hot, from the same deck run once by hand with
+both windows, VDDD drew 15.7 nA from 30 to 50 us and 12.5 nA from 60 to 95 us,
+and VDDA 1.0 nA in both.
+
 **Noise figure not found.** ngspice's meas does not work on a noise analysis.
 The noise bench runs .noise at the single frequency of 100 kHz and reads the
 input-referred spectrum directly.

@@ -271,3 +271,77 @@ another run is named.
      - minor
      - The held error of the mirror is its gate-to-source voltage.
      - held_mirror.
+
+Review of the first release
+---------------------------
+
+The first release was reviewed from its netlists, wake records and signoff
+tables, and the plan of the low-power speed by reading and hand calculation.
+Figures below are from ``signoff run signoff/lumba.toml`` with the OTA core
+as its extracted layout and the other blocks as schematics, unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At a quarter of the tail the low-power crossover is about
+       gm1/(2 pi Cc), which follows 1/(RC) and falls to about 2.43 MHz at ff,
+       85 C with R and C high.
+     - serious
+     - The low-power segments take 3 of the tail's 8 unit fingers and 10 of
+       the sink's 48, chosen by measurement within 25 uA (design notes,
+       section Speeds). The unit finger was halved to W=2 L=2 for that step.
+     - unity_gain_bandwidth_lp and phase_margin_lp at every corner (2.90 MHz
+       at ss_cold, 59.0 deg at ff_hot), active_current_lp (24.9 uA at tt),
+       and the loop bench at lp = 1 at the corner crossings (doc/crossings.rst,
+       outside CI).
+   * - W2
+     - Cc holds X - OUT, and VSG6 depends on the speed, so a wake at the other
+       speed than the sleep's starts with an error on Cc that the slower tail
+       must repay.
+     - minor
+     - The wake bench changes LP in the middle of the sleep, in both
+       directions, and the held, settling and READY rows apply to those wakes.
+       The low-power READY count of 64 lies after the slowest of them.
+     - wake_full_to_lp (0.94 us at ss_cold, READY 1.11 us after it),
+       wake_lp_to_full (0.84 us at ss_cold, READY 0.71 us after it) and their
+       held rows. The error against the level that the wake settles to is
+       printed as held_cc_final_mv (design notes).
+   * - W3
+     - M8 was drawn in the bias block, away from the tail and sink that
+       mirror it, so a threshold step between blocks moves every current.
+     - minor
+     - M8 and its drain switch are in lumba_ota, drawn in the middle of the
+       row of unit fingers, with each segment split over both sides of it.
+       lumba_bias keeps the pfet slave and its switches. M8 is two fingers of
+       the same unit, since a single W=4 finger ran every segment about 12%
+       low in crossover (design notes).
+     - the crossover rows on the extracted core, offset_sigma and
+       offset_sigma_lp (0.98 and 1.09 mV on the extracted core), and
+       startup_mismatch (0.19 us).
+   * - W4
+     - On the extracted core the phase margin was 58.5 deg at ff_hot and the
+       crossover 10.96 MHz at ss_cold, too close to the limits for the wiring
+       of the drawn macro.
+     - minor
+     - The full-speed sink went from 40 to 60 uA and M6 to W=72 L=1.2 at the
+       same inversion level, which keeps its gate at X small. Every candidate
+       tried is listed with its active current in the design notes.
+     - unity_gain_bandwidth_margin and phase_margin_margin at every corner
+       and vcm (12.2 MHz at ss_cold, 71.8 deg at ff_hot), active_current
+       (81.2 uA at tt).
+   * - W5
+     - The first wake after power-up overshoots by 0.92 V at ff_hot, and no
+       row judges it.
+     - minor
+     - None in the circuit. The overshoot is printed for every wake and the
+       datasheet states its worst figure at each speed.
+     - cold_overshoot_mv of the wake bench (852 mV at ff_hot at full speed,
+       1091 mV at ff_hot at low power), in the datasheet.
