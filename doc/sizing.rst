@@ -71,3 +71,55 @@ lies at a low current and ISQ comes out far below the nfets'. The ACM curve
 underestimates its gm/ID by 30% at if = 10. Its n and ISQ hold only near
 if = 3, and the load mirror should be checked against the simulated gm/ID of the
 operating-point table rather than against the ACM estimate.
+
+Both speeds
+-----------
+
+The tail and sink are built from one unit finger of nfet_01v8_lvt (W=2 L=2),
+the same as the two fingers of the master M8, and each is split into a
+low-power segment and the rest. The segments set the currents at each speed,
+and the devices above them keep their sizes, so their inversion levels follow
+the current. The figures below are from the operating-point table at tt
+(``make op``, schematic, doc/op_table.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - units, full speed
+     - units, low power
+     - ID full / low power (uA)
+     - gm/ID full / low power (1/V)
+   * - M8, master
+     - 2
+     - 2
+     - 2.51 / 2.51
+     - 15.7 / 15.7
+   * - M5, tail
+     - 8
+     - 3
+     - 9.92 / 3.74
+     - 15.8 / 15.8
+   * - M1, M2, input pair
+     -
+     -
+     - 4.97 / 1.87
+     - 23.3 / 25.5
+   * - M3, M4, load mirror
+     -
+     -
+     - 4.95 / 1.87
+     - 11.6 / 14.7
+   * - M7, sink
+     - 48
+     - 10
+     - 63.3 / 13.2
+     - 15.5 / 15.5
+   * - M6, second stage
+     -
+     -
+     - 63.2 / 13.2
+     - 9.26 / 14.1
+
+The input pair's gm1 is therefore 116 uS at full speed and 48 uS at low power,
+and gm6 is 585 uS and 186 uS.
