@@ -283,57 +283,75 @@ they hold for a wake onto a reset sampling capacitor. The parameters come from
 block runs of the model bench at each corner
 (``signoff sim signoff/lumba.toml model --corner CORNER``). Their defaults,
 held in the package lumba_amp_model_defaults at the head of the model's file,
-are the figures at tt with the OTA core extracted. The model's settling time is
-within 15% of the transistors' at tt (the model_wake row), and the model bench
-gives 0.9% at tt, 0.1% at ss_cold and 1.3% at ff_hot.
+are the figures at tt with the OTA core extracted. Each parameter has a twin
+with the suffix _LP, used in a wake whose speed, the sequencer's full output,
+is low power. The model's settling time is within 15% of the transistors' at
+tt at each speed (the model_wake and model_wake_lp rows), and the model bench
+gives 1.0% at full speed and 6.0% at low power at tt
+(``signoff sim signoff/lumba.toml model --corner tt``). It was not run at the
+other corners for this revision. At low power the transistors' output climbs at
+the awake slew after a fast first step and overshoots by about 8 mV before it
+settles, which the model's single pole does not follow, so the low-power kick
+is zero and the error is larger than at full speed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 12 18
+   :widths: 20 40 13 13 14
 
    * - Parameter
      - Meaning
-     - tt
+     - tt, full speed
+     - tt, low power
      - Block run
    * - T_REF_NS
      - reference start-up, BIAS_EN to VBN_M within 1%
-     - 114.2 ns
+     - 115.2 ns
+     - 115.2 ns
      - delays
    * - T_LINE_NS
      - line charge, CONNECT to VBN_S within 1% of VBN_M
-     - 260.1 ns
+     - 359.8 ns
+     - 359.8 ns
      - delays
    * - T_SWITCH_NS
      - RELEASE to the output switch closed
-     - 3.75 ns
+     - 3.82 ns
+     - 3.82 ns
      - delays
    * - SLEW_RISE_V_US
      - awake rising slew
-     - 5.50 V/us
+     - 5.13 V/us
+     - 1.96 V/us
      - slew
    * - SLEW_FALL_V_US
      - awake falling slew
-     - 5.56 V/us
+     - 5.31 V/us
+     - 1.92 V/us
      - slew
    * - F_C_MHZ
      - loop crossover in unity gain with the load
-     - 14.54 MHz
+     - 17.12 MHz
+     - 3.94 MHz
      - loop
    * - VOS_MV
      - output less input, no mismatch
-     - -0.068 mV
+     - -0.788 mV
+     - 0.033 mV
      - offset
    * - SLEW_RELEASE_V_US
      - rise after the output switch closes on the reset load
-     - 81.4 V/us
+     - 98.8 V/us
+     - 28.2 V/us
      - release
    * - V_KICK_MV
      - output error from the line kick, at the switch closing
-     - 28.1 mV
+     - 59.1 mV
+     - 0 mV
      - release
    * - T_KICK_NS
      - recovery time constant of that error
-     - 52.6 ns
+     - 56.9 ns
+     - 11.6 ns
      - release
 
 The delays, slew and release runs are decks in benches/model/, the loop and
