@@ -287,3 +287,127 @@ their rows' limits at every crossing (VBN_S -88 mV, mirror +576 mV, Cc
 and 8.8 ns at ff_cold. The wake after power-up reset overshoots by up to
 1.17 V at fs_high_cold (printed, not judged) and still leaves 0.64 us between
 settling and READY.
+
+Low-power speed
+---------------
+
+The loop and wake benches were run once more at every crossing with LP high,
+outside CI, on the design with the low-power segments (3 of 8 tail units, 10
+of 48 sink units) and M6 at W=72 L=1.2, by::
+
+    signoff sim sweeps/crossings.toml loop --corner CROSSINGS --samples 0 --at lp=1 --at vcm=0.75,0.9,1.2
+    signoff sim sweeps/crossings.toml wake --corner CROSSINGS --samples 0 --at lp=1 --at lphold=1
+
+with CROSSINGS the fifteen corners above, and left their logs in
+build/sweeps/crossings_lp_loop.log and build/sweeps/crossings_lp_wake.log.
+The loop figures are the worst over vcm = 0.75, 0.9 and 1.2 V. The wake is the
+specification's wake after a sleep entered at low power, and the cold
+overshoot is that of the wake after power-up reset at low power (printed, not
+judged). The wakes that change speed were not run at the crossings.
+
+Every low-power row was met at every crossing. The crossover is lowest at
+ff_hot_rc_high (2.87 MHz at vcm 0.75 V), the crossing that the review of the
+first release named, and the phase margin at ff_hot_low (58.0 deg at
+vcm 1.2 V). The slowest wake is at ss_cold_vddd_high (1.03 us), with READY
+1.02 us after it, and the wake after power-up overshoots by up to 1.22 V at
+fs_high_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossover (MHz)
+     - margin (deg)
+     - wake (us)
+     - READY less settling (us)
+     - cold overshoot (mV)
+   * - ss_cold_rc_low
+     - 4.66
+     - 62.0
+     - 0.899
+     - 1.152
+     - 750
+   * - ff_hot_rc_high
+     - 2.87
+     - 69.4
+     - 0.960
+     - 1.091
+     - 1136
+   * - ff_hot_low
+     - 4.30
+     - 58.0
+     - 0.880
+     - 1.171
+     - 716
+   * - ss_hot
+     - 2.91
+     - 70.0
+     - 0.951
+     - 1.100
+     - 622
+   * - ff_cold
+     - 4.75
+     - 61.8
+     - 0.843
+     - 1.208
+     - 1205
+   * - sf_low_cold
+     - 3.53
+     - 67.4
+     - 0.951
+     - 1.100
+     - 702
+   * - sf_low_hot
+     - 3.54
+     - 66.2
+     - 0.884
+     - 1.167
+     - 529
+   * - sf_high_cold
+     - 3.87
+     - 69.9
+     - 0.911
+     - 1.140
+     - 1113
+   * - sf_high_hot
+     - 3.76
+     - 67.6
+     - 0.864
+     - 1.187
+     - 960
+   * - fs_low_cold
+     - 3.48
+     - 64.0
+     - 0.945
+     - 1.106
+     - 859
+   * - fs_low_hot
+     - 3.42
+     - 62.5
+     - 0.901
+     - 1.150
+     - 773
+   * - fs_high_cold
+     - 3.77
+     - 65.7
+     - 0.918
+     - 1.133
+     - 1220
+   * - fs_high_hot
+     - 3.61
+     - 63.6
+     - 0.881
+     - 1.170
+     - 1166
+   * - ss_cold_vddd_high
+     - 2.90
+     - 71.2
+     - 1.034
+     - 1.017
+     - 800
+   * - ff_hot_vddd_low
+     - 4.55
+     - 59.0
+     - 0.866
+     - 1.185
+     - 1091
