@@ -297,9 +297,21 @@ crossing ff_hot_low, all with 48 sink units (80.7 uA at tt).
 
 M6 at the same W/L and a shorter channel keeps its current and inversion
 level and shrinks its gate at X by a third, which raises the pole behind Rz at
-both speeds. W=72 L=1.2 was taken, since L = 1.0 brings the crossover close to
-11 MHz and costs 1.4 dB of gain. With it, the sink could not go back to 32
-units (59.6 uA): the full-speed crossover fell to 10.47 MHz at ss_cold.
+both speeds. W=72 L=1.2 was taken first, since L = 1.0 brings the crossover
+close to 11 MHz and costs 1.4 dB of gain. With it, the sink could not go back
+to 32 units (59.6 uA): the full-speed crossover fell to 10.47 MHz at ss_cold.
+
+**Gain at the sf_low_cold crossing.** With M6 at W=72 L=1.2 and 60 uA, the
+full-speed DC gain read 62.95 dB at the sf_low_cold crossing at vcm 1.2 V
+(``signoff sim sweeps/crossings.toml loop dcgain --at lp=0``), a miss that the
+first release did not have. The op bench there put M1 at a VDS of 0.098 V
+against a VDSAT of 0.046 V: the larger VSG6 at the higher current pulls X
+down onto the input pair's drain. M6 went to W=108 L=1.2 (ic 17), the finger
+count of the first release at the shorter length. On the extracted core that
+gave 67.7 dB at sf_low_cold and vcm 1.2 V, 13.21 MHz at ss_cold and 67.8 deg
+at ff_hot at full speed, and 59.9 deg at ff_hot and 58.7 deg at ff_hot_low at
+low power, against 66.1 dB, 12.76 MHz, 69.8 deg, 59.7 deg and 58.6 deg with
+W=90 L=1.2. The active current is the same, set by the sink.
 
 **Held charge across a speed change.** The wake that changes speed starts
 with Cc at the other speed's level. On the schematic at ss_cold, a

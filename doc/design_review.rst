@@ -331,8 +331,8 @@ is named.
        crossover 10.96 MHz at ss_cold, too close to the limits for the wiring
        of the drawn macro.
      - minor
-     - The full-speed sink went from 40 to 60 uA and M6 to W=72 L=1.2 at the
-       same inversion level, which keeps its gate at X small. Every candidate
+     - The full-speed sink went from 40 to 60 uA and M6 to W=108 L=1.2, a
+       shorter channel that keeps its gate at X small. Every candidate
        tried is listed with its active current in the design notes.
      - unity_gain_bandwidth_margin and phase_margin_margin at every corner
        and vcm (12.2 MHz at ss_cold, 71.8 deg at ff_hot), active_current

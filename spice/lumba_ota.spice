@@ -37,8 +37,8 @@ XM5F DRAIN5F VBN_S VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=5 ad=1.74 a
 XMF5F TAIL AMP_EN_FULL DRAIN5F VSSA sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * second stage
-* ic 25, short and narrow for a small gate at X, which sets the third pole behind Rz, L = 1.2 keeps 70 dB
-XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=72 L=1.2 nf=10 ad=10.44 as=12.53 pd=74.9 ps=89.88
+* ic 17, L = 1.2 for a small gate at X, the third pole behind Rz, W = 108 for VSG6 headroom at vcm 1.2 V
+XM6 OUT X SRC6 SRC6 sky130_fd_pr__pfet_01v8_lvt W=108 L=1.2 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06
 * switch, 8 mV drop at 60 uA, long channel so it cuts the leakage into the reset load in sleep
 XMH6 SRC6 AMP_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
