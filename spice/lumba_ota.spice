@@ -55,7 +55,7 @@ XMF7F OUT AMP_EN_FULL DRAIN7F VSSA sky130_fd_pr__nfet_01v8 W=19 L=0.15 nf=5 ad=2
 * compensation
 * 11.4 kohm, above (1 + CL/Cc)/gm6 so the zero leads p2, near the crossover for phase
 XRZ X ZC VSSA sky130_fd_pr__res_high_po W=0.69 L=23 mult=1
-* 1.67 pF, gm1/Cc = 11 MHz at tt, lifted to a 14 MHz crossover by the Rz zero, 58 deg at ff_hot
+* 1.67 pF, gm1/Cc = 11 MHz at tt, lifted to a 17 MHz crossover at vcm 0.975 V by the Rz zero
 XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 W=31 L=27 mult=1
 
 * dummy, shorted, end of the first mirror island
