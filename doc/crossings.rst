@@ -9,15 +9,16 @@ other blocks as schematics, by::
 
     make crossings
 
-which runs ``signoff sim sweeps/crossings.toml startup loop dcgain wake supply``
-at the fifteen corners of sweeps/crossings.toml (all rows of
-signoff/lumba.toml, mismatch left out) and leaves its log in
-build/sweeps/crossings.log. The run took 62 minutes on four workers, beside
-the held-error sweep of the design notes. The startup bench covers the
-reference and bias, loop and dcgain the OTA, and wake and supply the hold block
-and the sequencer in the whole circuit. The record is of the design with Cc at
-1.67 pF and the loop measured by double injection, and replaces an earlier one
-made with a voltage probe alone and Cc at 1.45 pF.
+which runs ``signoff sim sweeps/crossings.toml`` at the fifteen corners of
+sweeps/crossings.toml, mismatch left out, in six runs: loop and dcgain with
+``--at lp=0`` and with ``--at lp=1``, wake with ``--at lp=0 --at lphold=0``
+and with ``--at lp=1 --at lphold=1``, supply with ``--at lp=0``, and startup.
+Each leaves its log in build/sweeps. The wakes that change speed and the supply
+at low power were not run at the crossings. A run at one speed also prints the
+rows of the other speed, with that speed's limits, and those lines are not
+read here. The record is of the design with the low-power segments (3 of 8
+tail units and 10 of 48 sink units) and M6 at W=108 L=1.2, and replaces one of
+the first release.
 
 Corners
 -------
@@ -102,10 +103,15 @@ Results
 -------
 
 Every row of signoff/lumba.toml that these benches feed was met at every
-crossing. There was no miss, so no crossing was added as a corner of
-signoff/lumba.toml and none is listed on signoff/pending. The gain and loop
-figures are the worst over vcm = 0.75, 0.9, 0.975 and 1.2 V. The wake figures
-are for the specification's wake after 100 us of sleep entered at 0.75 V.
+crossing, at each speed. There was no miss, so no crossing was added as a
+corner of signoff/lumba.toml and none is listed on signoff/pending.
+
+Full speed
+~~~~~~~~~~
+
+The gain and loop figures are the worst over vcm = 0.75, 0.9, 0.975 and
+1.2 V. The wake figures are for the specification's wake after 100 us of sleep
+entered at 0.75 V, and for the wake from a sleep entered at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -118,296 +124,333 @@ are for the specification's wake after 100 us of sleep entered at 0.75 V.
      - wake (us)
      - READY less settling (us)
      - cold READY less settling (us)
+     - wake from 1.2 V (us)
      - sleep (nA)
      - active (uA)
    * - ss_cold_rc_low
-     - 0.165
-     - 73.8
-     - 14.86
-     - 67.0
-     - 0.735
-     - 0.816
-     - 0.821
-     - 3.58
-     - 59.9
+     - 0.166
+     - 71.5
+     - 17.53
+     - 75.5
+     - 0.781
+     - 0.770
+     - 0.811
+     - 0.779
+     - 5.17
+     - 80.8
    * - ff_hot_rc_high
      - 0.180
-     - 71.4
-     - 10.84
-     - 69.3
-     - 0.682
-     - 0.869
-     - 0.718
-     - 11.59
-     - 57.7
+     - 70.2
+     - 13.50
+     - 74.3
+     - 0.814
+     - 0.737
+     - 0.706
+     - 0.821
+     - 15.55
+     - 78.0
    * - ff_hot_low
      - 0.166
-     - 71.8
-     - 12.77
-     - 59.8
-     - 0.744
-     - 0.807
-     - 0.816
-     - 7.64
-     - 73.8
+     - 69.5
+     - 15.08
+     - 70.4
+     - 0.791
+     - 0.760
+     - 0.783
+     - 0.784
+     - 9.88
+     - 99.7
    * - ss_hot
-     - 0.205
-     - 73.3
-     - 11.08
-     - 71.8
-     - 0.804
-     - 0.747
-     - 0.745
-     - 3.31
-     - 57.3
+     - 0.204
+     - 71.4
+     - 13.62
+     - 77.1
+     - 0.867
+     - 0.684
+     - 0.731
+     - 0.867
+     - 4.35
+     - 77.4
    * - ff_cold
      - 0.137
-     - 71.6
-     - 14.96
-     - 62.1
-     - 0.685
-     - 0.866
-     - 0.752
-     - 2.78
-     - 62.8
+     - 70.4
+     - 17.81
+     - 69.9
+     - 0.722
+     - 0.830
+     - 0.782
+     - 0.715
+     - 3.28
+     - 85.0
    * - sf_low_cold
      - 0.183
-     - 70.6
-     - 12.35
-     - 75.0
-     - 0.728
-     - 0.823
-     - 0.781
-     - 3.64
-     - 49.0
+     - 67.7
+     - 14.50
+     - 82.4
+     - 0.778
+     - 0.773
+     - 0.762
+     - 0.783
+     - 5.53
+     - 66.2
    * - sf_low_hot
      - 0.185
-     - 72.6
-     - 12.37
-     - 69.0
-     - 0.763
-     - 0.788
-     - 0.790
-     - 4.68
-     - 63.9
+     - 69.9
+     - 14.87
+     - 76.5
+     - 0.815
+     - 0.736
+     - 0.761
+     - 0.810
+     - 5.66
+     - 86.4
    * - sf_high_cold
      - 0.153
-     - 71.4
-     - 15.02
-     - 71.2
-     - 0.646
-     - 0.905
-     - 0.707
-     - 3.00
-     - 54.4
+     - 70.1
+     - 18.47
+     - 74.5
+     - 0.736
+     - 0.815
+     - 0.726
+     - 0.750
+     - 4.18
+     - 73.7
    * - sf_high_hot
      - 0.165
-     - 72.8
-     - 14.03
-     - 66.2
-     - 0.732
-     - 0.819
-     - 0.804
-     - 6.71
-     - 68.3
+     - 71.3
+     - 17.35
+     - 71.6
+     - 0.781
+     - 0.770
+     - 0.781
+     - 0.777
+     - 8.53
+     - 92.4
    * - fs_low_cold
      - 0.180
-     - 74.6
-     - 11.16
-     - 68.9
-     - 0.766
-     - 0.785
-     - 0.723
-     - 2.87
-     - 49.2
+     - 72.5
+     - 13.26
+     - 77.7
+     - 0.821
+     - 0.730
+     - 0.710
+     - 0.820
+     - 3.74
+     - 66.3
    * - fs_low_hot
      - 0.186
-     - 71.4
-     - 10.96
-     - 64.4
-     - 0.789
-     - 0.762
-     - 0.773
-     - 6.11
-     - 64.0
+     - 69.3
+     - 13.18
+     - 73.6
+     - 0.847
+     - 0.704
+     - 0.752
+     - 0.842
+     - 8.45
+     - 86.4
    * - fs_high_cold
      - 0.152
-     - 71.6
-     - 12.63
-     - 65.7
-     - 0.700
-     - 0.852
-     - 0.643
-     - 3.69
-     - 54.8
+     - 70.3
+     - 15.19
+     - 71.8
+     - 0.752
+     - 0.799
+     - 0.669
+     - 0.755
+     - 6.07
+     - 74.1
    * - fs_high_hot
      - 0.165
-     - 70.7
-     - 11.95
-     - 62.0
-     - 0.747
-     - 0.804
-     - 0.776
-     - 4.79
-     - 68.6
+     - 69.6
+     - 14.56
+     - 69.1
+     - 0.796
+     - 0.755
+     - 0.762
+     - 0.788
+     - 5.64
+     - 92.8
    * - ss_cold_vddd_high
      - 0.200
-     - 73.8
-     - 10.96
-     - 79.0
-     - 0.766
-     - 0.785
-     - 0.690
-     - 3.61
-     - 43.9
+     - 71.7
+     - 13.21
+     - 84.2
+     - 0.832
+     - 0.719
+     - 0.663
+     - 0.843
+     - 5.75
+     - 59.2
    * - ff_hot_vddd_low
-     - 0.149
-     - 71.9
-     - 13.95
-     - 58.5
-     - 0.718
-     - 0.833
-     - 0.850
-     - 7.77
-     - 78.6
+     - 0.148
+     - 70.6
+     - 16.77
+     - 67.8
+     - 0.758
+     - 0.793
+     - 0.817
+     - 0.748
+     - 9.92
+     - 106.4
 
-The smallest margins are in the loop. The crossover falls to 10.84 MHz at
-ff_hot_rc_high, where the high resistor lowers the reference current and the
-high Cc lowers gm1/Cc, and to 10.96 MHz at ss_cold_vddd_high and fs_low_hot,
-all at vcm = 0.75 V. The phase margin is smallest at ff_hot_vddd_low (58.5 deg,
-the same as ff_hot, since VDDD does not reach the OTA) and at ff_hot_low
-(59.8 deg). The wake from a sleep entered at 1.2 V is slowest at ss_hot
-(0.816 us). ss_hot is also where the amplifier's own part of the wake is
-longest, 248 ns from 0.75 V and 260 ns from 1.2 V. The second is 10 ns over
-the 250 ns of the budget behind the held-error limits (design notes). That
-budget is the architecture's and no row judges it, and the wake there still
-settles 1.18 us inside the specification's 2 us. The held errors stayed inside
-their rows' limits at every crossing (VBN_S -88 mV, mirror +576 mV, Cc
--233 mV at worst), and the sleep-entry order was kept with at least 3.8 ns
-and 8.8 ns at ff_cold. The wake after power-up reset overshoots by up to
-1.17 V at fs_high_cold (printed, not judged) and still leaves 0.64 us between
-settling and READY.
+
+The smallest margin is in the gain at high common mode. It falls to 67.7 dB at
+sf_low_cold and vcm 1.2 V, where the larger VSG6 of the 60 uA second stage
+leaves the input pair a small VDS (design notes). The crossover is lowest at
+fs_low_hot (13.18 MHz at vcm 0.75 V) and the phase margin at ff_hot_vddd_low
+(67.8 deg at vcm 1.2 V), both inside the design margins of 11 MHz and 60 deg.
+The wake is slowest at ss_hot (0.867 us, and 0.867 us from 1.2 V), with READY
+0.684 us after it. The held errors stayed inside their rows' limits at every
+crossing (VBN_S -89 mV, mirror +575 mV, Cc -211 mV at worst), and the
+sleep-entry order was kept with at least 3.8 ns and 8.8 ns at ff_cold. The
+sleep current is highest at ff_hot_rc_high (15.6 nA) and the active current at
+ff_hot_vddd_low (106.4 uA). The wake after power-up reset overshoots by up to
+1.14 V at fs_high_cold (printed, not judged).
 
 Low-power speed
----------------
+~~~~~~~~~~~~~~~
 
-The loop and wake benches were run once more at every crossing with LP high,
-outside CI, on the design with the low-power segments (3 of 8 tail units, 10
-of 48 sink units) and M6 at W=72 L=1.2, by::
-
-    signoff sim sweeps/crossings.toml loop --corner CROSSINGS --samples 0 --at lp=1 --at vcm=0.75,0.9,1.2
-    signoff sim sweeps/crossings.toml wake --corner CROSSINGS --samples 0 --at lp=1 --at lphold=1
-
-with CROSSINGS the fifteen corners above, and left their logs in
-build/sweeps/crossings_lp_loop.log and build/sweeps/crossings_lp_wake.log.
-The loop figures are the worst over vcm = 0.75, 0.9 and 1.2 V. The wake is the
-specification's wake after a sleep entered at low power, and the cold
-overshoot is that of the wake after power-up reset at low power (printed, not
-judged). The wakes that change speed were not run at the crossings.
-
-Every low-power row was met at every crossing. The crossover is lowest at
-ff_hot_rc_high (2.87 MHz at vcm 0.75 V), the crossing that the review of the
-first release named, and the phase margin at ff_hot_low (58.0 deg at
-vcm 1.2 V). The slowest wake is at ss_cold_vddd_high (1.03 us), with READY
-1.02 us after it, and the wake after power-up overshoots by up to 1.22 V at
-fs_high_cold.
+The gain and loop figures are the worst over vcm = 0.75, 0.975 and 1.2 V
+(gain) and 0.75, 0.9 and 1.2 V (loop). The wake is the specification's wake
+after a sleep entered at low power, and the cold overshoot is that of the wake
+after power-up reset at low power (printed, not judged).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - gain (dB)
      - crossover (MHz)
      - margin (deg)
      - wake (us)
      - READY less settling (us)
+     - wake from 1.2 V (us)
      - cold overshoot (mV)
    * - ss_cold_rc_low
-     - 4.66
-     - 62.0
-     - 0.899
-     - 1.152
-     - 750
-   * - ff_hot_rc_high
-     - 2.87
-     - 69.4
-     - 0.960
-     - 1.091
-     - 1136
-   * - ff_hot_low
-     - 4.30
-     - 58.0
-     - 0.880
-     - 1.171
-     - 716
-   * - ss_hot
-     - 2.91
-     - 70.0
-     - 0.951
-     - 1.100
-     - 622
-   * - ff_cold
-     - 4.75
-     - 61.8
-     - 0.843
-     - 1.208
-     - 1205
-   * - sf_low_cold
-     - 3.53
-     - 67.4
-     - 0.951
-     - 1.100
-     - 702
-   * - sf_low_hot
-     - 3.54
-     - 66.2
-     - 0.884
-     - 1.167
-     - 529
-   * - sf_high_cold
-     - 3.87
-     - 69.9
-     - 0.911
-     - 1.140
-     - 1113
-   * - sf_high_hot
-     - 3.76
-     - 67.6
-     - 0.864
-     - 1.187
-     - 960
-   * - fs_low_cold
-     - 3.48
-     - 64.0
-     - 0.945
-     - 1.106
-     - 859
-   * - fs_low_hot
-     - 3.42
-     - 62.5
-     - 0.901
-     - 1.150
-     - 773
-   * - fs_high_cold
-     - 3.77
-     - 65.7
-     - 0.918
-     - 1.133
-     - 1220
-   * - fs_high_hot
-     - 3.61
-     - 63.6
-     - 0.881
-     - 1.170
-     - 1166
-   * - ss_cold_vddd_high
-     - 2.90
      - 71.2
-     - 1.034
-     - 1.017
-     - 800
+     - 4.66
+     - 62.2
+     - 0.896
+     - 1.155
+     - 0.893
+     - 783
+   * - ff_hot_rc_high
+     - 68.9
+     - 2.88
+     - 70.1
+     - 0.952
+     - 1.099
+     - 1.000
+     - 1168
+   * - ff_hot_low
+     - 69.6
+     - 4.32
+     - 58.7
+     - 0.873
+     - 1.178
+     - 0.921
+     - 758
+   * - ss_hot
+     - 71.2
+     - 2.92
+     - 70.6
+     - 0.948
+     - 1.103
+     - 1.002
+     - 671
+   * - ff_cold
+     - 70.7
+     - 4.77
+     - 62.2
+     - 0.841
+     - 1.210
+     - 0.875
+     - 1215
+   * - sf_low_cold
+     - 69.4
+     - 3.53
+     - 67.5
+     - 0.950
+     - 1.101
+     - 1.005
+     - 734
+   * - sf_low_hot
+     - 70.7
+     - 3.55
+     - 66.6
+     - 0.882
+     - 1.169
+     - 0.948
+     - 568
+   * - sf_high_cold
+     - 69.7
+     - 3.87
+     - 69.8
+     - 0.910
+     - 1.141
+     - 0.941
+     - 1154
+   * - sf_high_hot
+     - 71.1
+     - 3.78
+     - 67.9
+     - 0.861
+     - 1.190
+     - 0.906
+     - 1012
+   * - fs_low_cold
+     - 72.0
+     - 3.49
+     - 64.7
+     - 0.944
+     - 1.107
+     - 0.989
+     - 863
+   * - fs_low_hot
+     - 67.6
+     - 3.43
+     - 63.5
+     - 0.898
+     - 1.153
+     - 0.935
+     - 805
+   * - fs_high_cold
+     - 70.8
+     - 3.79
+     - 66.3
+     - 0.915
+     - 1.136
+     - 0.961
+     - 1223
+   * - fs_high_hot
+     - 66.8
+     - 3.62
+     - 64.6
+     - 0.877
+     - 1.174
+     - 0.926
+     - 1188
+   * - ss_cold_vddd_high
+     - 70.6
+     - 2.90
+     - 71.3
+     - 1.033
+     - 1.018
+     - 1.064
+     - 824
    * - ff_hot_vddd_low
-     - 4.55
-     - 59.0
-     - 0.866
-     - 1.185
-     - 1091
+     - 69.7
+     - 4.57
+     - 59.7
+     - 0.857
+     - 1.194
+     - 0.890
+     - 1134
+
+
+The crossover is lowest at ff_hot_rc_high (2.88 MHz at vcm 0.75 V), the
+crossing that the review of the first release named, and the phase margin at
+ff_hot_low (58.7 deg at vcm 1.2 V). The gain is lowest at fs_high_hot
+(66.8 dB at vcm 0.75 V). The slowest wake is at ss_cold_vddd_high (1.03 us),
+with READY 1.02 us after it, and the wake after power-up overshoots by up to
+1.22 V at fs_high_cold.
