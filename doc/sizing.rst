@@ -108,8 +108,8 @@ the current. The figures below are from the operating-point table at tt
    * - M3, M4, load mirror
      -
      -
-     - 4.95 / 1.87
-     - 11.6 / 14.7
+     - 4.96 / 1.87
+     - 11.5 / 14.6
    * - M7, sink
      - 48
      - 10
@@ -119,7 +119,7 @@ the current. The figures below are from the operating-point table at tt
      -
      -
      - 63.2 / 13.2
-     - 9.26 / 14.1
+     - 10.6 / 15.1
 
 The input pair's gm1 is therefore 116 uS at full speed and 48 uS at low power,
-and gm6 is 585 uS and 186 uS.
+and gm6 is 670 uS and 199 uS.
