@@ -409,6 +409,13 @@ ff_hot on its way to 0.75 V, and the wake from a sleep entered at 1.2 V
 overshoots by 0.53 V at ss_cold. Every wake still settles within 0.81 us. The
 overshoot is printed by the wake bench for every wake, and no row judges it.
 
+**Enable of the full-speed segments.** AMP_EN_FULL is made from FULL_IN,
+RELEASE and PD by a three-input NOR and two drivers, the same depth as AMP_EN,
+so that both segments turn on and off together. The entry rows time the fall
+of AMP_EN alone, and the fall of AMP_EN_FULL is not measured by any bench. The
+planted fault full_enable_polarity (FULL_IN in place of its inverse) fails the
+full-speed crossover row.
+
 Reference and bias
 ------------------
 
