@@ -483,7 +483,8 @@ the 30 minutes of CI. The sleep window moved from 40 to 95 us to 30 to 50 us and
 the run now stops at 50 us. The sequencer's leakage is still falling then, so
 the new window reads high: at ff_hot, from the same deck run once by hand with
 both windows, VDDD drew 15.7 nA from 30 to 50 us and 12.5 nA from 60 to 95 us,
-and VDDA 1.0 nA in both.
+and VDDA 1.0 nA in both. With the shorter run the spec group of
+``signoff run signoff/lumba.toml`` took 824 s and the whole of CI 18 minutes.
 
 **Noise figure not found.** ngspice's meas does not work on a noise analysis.
 The noise bench runs .noise at the single frequency of 100 kHz and reads the

@@ -299,7 +299,7 @@ is named.
        the sink's 48, chosen by measurement within 25 uA (design notes,
        section Speeds). The unit finger was halved to W=2 L=2 for that step.
      - unity_gain_bandwidth_lp and phase_margin_lp at every corner (2.90 MHz
-       at ss_cold, 59.0 deg at ff_hot), active_current_lp (24.9 uA at tt),
+       at ss_cold, 59.7 deg at ff_hot), active_current_lp (24.9 uA at tt),
        and the loop bench at lp = 1 at the corner crossings (doc/crossings.rst,
        outside CI).
    * - W2
@@ -310,8 +310,8 @@ is named.
      - The wake bench changes LP in the middle of the sleep, in both
        directions, and the held, settling and READY rows apply to those wakes.
        The low-power READY count of 64 lies after the slowest of them.
-     - wake_full_to_lp (0.94 us at ss_cold, READY 1.11 us after it),
-       wake_lp_to_full (0.84 us at ss_cold, READY 0.71 us after it) and their
+     - wake_full_to_lp (0.95 us at ss_cold, READY 1.10 us after it),
+       wake_lp_to_full (0.83 us at ss_cold, READY 0.72 us after it) and their
        held rows. The error against the level that the wake settles to is
        printed as held_cc_final_mv (design notes).
    * - W3
@@ -324,7 +324,7 @@ is named.
        the same unit, since a single W=4 finger ran every segment about 12%
        low in crossover (design notes).
      - the crossover rows on the extracted core, offset_sigma and
-       offset_sigma_lp (0.98 and 1.09 mV on the extracted core), and
+       offset_sigma_lp (0.80 and 0.88 mV on the extracted core), and
        startup_mismatch (0.19 us).
    * - W4
      - On the extracted core the phase margin was 58.5 deg at ff_hot and the
@@ -335,7 +335,7 @@ is named.
        shorter channel that keeps its gate at X small. Every candidate
        tried is listed with its active current in the design notes.
      - unity_gain_bandwidth_margin and phase_margin_margin at every corner
-       and vcm (12.2 MHz at ss_cold, 71.8 deg at ff_hot), active_current
+       and vcm (13.2 MHz at ss_cold, 67.8 deg at ff_hot), active_current
        (81.2 uA at tt).
    * - W5
      - The first wake after power-up overshoots by 0.92 V at ff_hot, and no
@@ -343,5 +343,5 @@ is named.
      - minor
      - None in the circuit. The overshoot is printed for every wake and the
        datasheet states its worst figure at each speed.
-     - cold_overshoot_mv of the wake bench (852 mV at ff_hot at full speed,
-       1091 mV at ff_hot at low power), in the datasheet.
+     - cold_overshoot_mv of the wake bench (923 mV at ff_hot at full speed,
+       1134 mV at ff_hot at low power), in the datasheet.
