@@ -255,6 +255,14 @@ module lumba_seq_tb;
     join
   endtask
 
+  // a fresh sleep from READY with lp set to value
+  task automatic sleep_with_lp(input logic value);
+    to_low();
+    sleep("READY");
+    lp = value;
+    cycles(5);
+  endtask
+
   // the next wake after a speed change, from a fresh sleep
   task automatic next_wake(input string name);
     to_low();
@@ -507,10 +515,7 @@ module lumba_seq_tb;
 
     // lp changed one clock before the pd fall
     foreach (speeds[i]) begin
-      to_low();
-      sleep("READY");
-      lp = ~speeds[i];
-      cycles(5);
+      sleep_with_lp(~speeds[i]);
       to_low();
       lp = speeds[i];
       expect_lp = speeds[i];
@@ -522,10 +527,7 @@ module lumba_seq_tb;
     // taken with CLK low at the fall and after it with CLK high
     foreach (speeds[i]) begin
       foreach (levels[j]) begin
-        to_low();
-        sleep("READY");
-        lp = ~speeds[i];
-        cycles(5);
+        sleep_with_lp(~speeds[i]);
         if (levels[j] == "low") to_low();
         else to_high();
         wake_lp_change($sformatf("lp to %b one clock after a pd fall with CLK %s", speeds[i], levels[j]),
@@ -536,17 +538,11 @@ module lumba_seq_tb;
 
     // lp changed 2 ns either side of the CLK rise that takes it
     foreach (speeds[i]) begin
-      to_low();
-      sleep("READY");
-      lp = ~speeds[i];
-      cycles(5);
+      sleep_with_lp(~speeds[i]);
       to_low();
       wake_lp_change($sformatf("lp to %b 2 ns before the speed is taken", speeds[i]),
                      speeds[i], 1, Period - 2.0, 1'b1);
-      to_low();
-      sleep("READY");
-      lp = ~speeds[i];
-      cycles(5);
+      sleep_with_lp(~speeds[i]);
       to_low();
       wake_lp_change($sformatf("lp to %b 2 ns after the speed is taken", speeds[i]),
                      speeds[i], 2, 2.0, 1'b0);
@@ -559,10 +555,7 @@ module lumba_seq_tb;
         int rises;
 
         rises = state < 4 ? into_state[state] : 2 + (speeds[i] ? n2 : n2l) + 5;
-        to_low();
-        sleep("READY");
-        lp = ~speeds[i];
-        cycles(5);
+        sleep_with_lp(~speeds[i]);
         to_low();
         wake_lp_change($sformatf("lp to %b in %s", speeds[i], state_name[state]),
                        speeds[i], rises, Period / 4, 1'b0);
