@@ -391,10 +391,11 @@ Typical characteristics
    input common mode of 0.975 V, dashed lines at low power and 0.9 V, the
    middle common mode of the low-power rows.
 
-.. figure:: lumba_ota_layout.png
+.. figure:: lumba_layout.png
 
-   Layout of the OTA core with Cc and Rz, drawn by layout/lumba_ota.py.
+   Layout of the drawn blocks at one scale, each with its outline and area,
+   from the GDS that ``make layout`` writes.
 
 The wake-up and loop plots are written by scripts/datasheet.py from the same
-runs as the table. The layout plot is written by layout/lumba_ota.py
-(``make layout-png``).
+runs as the table. The layout plot is drawn by layout/render.py and
+scripts/layout_plot.py from the same GDS (``make layout-png``).
