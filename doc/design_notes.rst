@@ -701,3 +701,46 @@ the wake to 0.75 V in ``signoff sim signoff/lumba.toml wake --corner tt``
 (lphold 1 and 0). The other corners were not run for this note. No row judges
 the overshoot, and the datasheet prints its worst figure at each speed from
 the signoff run.
+
+Reference layout
+----------------
+
+The reference is drawn by layout/lumba_iref.py in 29.9 um by 31.1 um
+(lumba_iref.area_um2 = 930 um2, ``signoff run signoff/lumba_iref.toml``). The
+1:4 pair is one row of three islands, D B B D, D A D and D B B D, with XM1 at
+the centre so that both devices share one centroid. The mirror is drawn side by
+side between two dummies in one well, and R1 is one straight body along the
+left edge. The extracted layout puts about 24 fF on VBP, where the schematic
+carried an estimated 20 fF, and 91 fF of wiring in all (pex, same run).
+
+**Dummies in the schematic.** The first drawing had no dummies in the
+schematic, and netgen counted 5 nfet_01v8_lvt and 6 pfet_01v8 in the layout
+against 3 and 4. A dummy is dropped only when all its terminals are on one net,
+and the pair's and the mirror's end dummies sit with both strips on VS, VN or
+VBP and the gate on a rail. They are now listed in the schematic as XMD1 to
+XMD5, as in the OTA, and the schematic's junction areas are those of the
+drawing.
+
+**Marker of the narrow resistor.** The 0.29 um rpm margin of the 0.69 um
+resistor gave R1 (0.35 um wide) a marker 0.93 um wide, under the 1.27 um
+minimum (rpm.1a, KLayout deck). The shared resistor step widens the margin of
+a narrow body to reach 1.27 um, and the 0.69 um drawing is unchanged.
+
+**Mirror too far from its well tap.** The lower end of the 16 um mirror lay
+16.9 um from the top well tap, over Magic's 15 um latch-up distance (LU.3). A
+second n-tap runs along the mirror's right side.
+
+**Start-up row.** The reference_start row in signoff/lumba_iref.toml times the
+current of a kit copy of the bias slave from the BIAS_EN rise, with the
+reference discharged as in sleep, to within 1% of its final value. Its limit
+is the BIAS state of 8 cycles at 32 MHz (250 ns). The extracted layout reads
+0.183 us at tt, 0.215 us at ss_cold and 0.157 us at ff_hot (schematic 0.172,
+0.202 and 0.148 us). At ss_cold this is over the 0.20 us that the plan gives
+the reference within BIAS, so M8 has about 35 ns of the state left there.
+
+**What the row sees.** On copies of the project, 200 fF added on VBP moved
+the row to 0.233 us at tt and 0.269 us at ss_cold, which fails. Two wiring
+faults made the start-up faster and passed the row: the mirror's VN drain
+tied to VBP (0.033 us, 9.8 uA) and VS shorted to VSSA (0.034 us, 133 uA).
+They show in the printed iref_ua (2.51 uA at tt) and fail LVS, but not in the
+row.

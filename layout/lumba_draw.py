@@ -263,9 +263,8 @@ def gate_bar_level(d, x1, x2, edge, level):
     return x1, y1, x2, y1 + HEAD
 
 
-# res_high_po 0.69 um wide with a slotted contact at each end, body from y0
-def resistor(d, x0, y0, length):
-    width = 0.69
+# res_high_po with a slotted contact at each end, body from y0
+def resistor(d, x0, y0, length, width=0.69):
     head = 2.08
     x1, x2 = x0, x0 + width
     y_low, y_high = y0 - head, y0 + length + head
@@ -273,8 +272,10 @@ def resistor(d, x0, y0, length):
 
     # the marker spans exactly the schematic L, since Magic extracts the marker length
     d.box("polyres", x1, y0, x2, y0 + length)
-    d.box("rpm", x1 - 0.29, y_low - 0.2, x2 + 0.29, y_high + 0.2)
-    d.box("psdm", x1 - 0.29, y_low - 0.2, x2 + 0.29, y_high + 0.2)
+    # rpm is at least 1.27 wide, so a narrow body gets a wider margin
+    margin = max(0.29, (1.27 - width) / 2)
+    d.box("rpm", x1 - margin, y_low - 0.2, x2 + margin, y_high + 0.2)
+    d.box("psdm", x1 - margin, y_low - 0.2, x2 + margin, y_high + 0.2)
     d.box("npc", x1 - 0.095, y_low - 0.095, x2 + 0.095, y_high + 0.095)
     middle = x0 + width / 2
     contacts = []
