@@ -744,3 +744,10 @@ faults made the start-up faster and passed the row: the mirror's VN drain
 tied to VBP (0.033 us, 9.8 uA) and VS shorted to VSSA (0.034 us, 133 uA).
 They show in the printed iref_ua (2.51 uA at tt) and fail LVS, but not in the
 row.
+
+**In the macro.** With the reference's layout in signoff/lumba.toml,
+startup_time reads 0.177 us at tt against 0.171 us with the schematic and its
+estimated load, and the worst of the 30 mismatch samples 0.187 us against
+0.190 us. The wake rows at tt move by less than 0.01 mV and 0.2 ns
+(``signoff sim signoff/lumba.toml startup`` and ``wake``, ``--corner tt``, with
+the OTA core extracted in both). The other corners were not run for this note.

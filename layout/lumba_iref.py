@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 
-from lumba_draw import TAP, Drawing, Island, capacitor, hbus, pad, resistor, stack, tap, trunk, via
+from lumba_draw import TAP, Drawing, Island, capacitor, hbus, resistor, stack, tap, trunk, via
 
 WIDTH = 29.9
 RAIL = 0.13
