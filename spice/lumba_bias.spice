@@ -6,8 +6,4 @@ XM9 VBN_M VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd
 * switch, VBN_M to VSSA in sleep
 XMP3 VBN_M BIAS_EN_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wiring
-CwVBP VBP VSSA 20f
-CwVBN VBN_M VSSA 30f
-
 .ends lumba_bias
