@@ -701,3 +701,38 @@ the wake to 0.75 V in ``signoff sim signoff/lumba.toml wake --corner tt``
 (lphold 1 and 0). The other corners were not run for this note. No row judges
 the overshoot, and the datasheet prints its worst figure at each speed from
 the signoff run.
+
+Bias slave layout
+-----------------
+
+The slave M9 is drawn as one finger of W = 16 um and L = 2 um, as XM3 is in
+the schematic, with no dummies. At L = 2 um the etch bias of an unshielded gate
+edge is a small fraction of the length, and M9 sits in another block than XM3,
+so its match is set by random mismatch and distance. The n-well edge is kept
+0.86 um from the finger on both sides to keep the well-proximity shift small.
+The pull-down XMP3 is placed beside M9, out of the well. The block is
+5.97 um by 18.28 um, 109.1 um2 (``signoff run signoff/lumba_bias.toml``).
+
+**N-well band too narrow.** The well tap along the top edge first had an
+n-well band of 0.77 um around it, under the 0.84 um minimum width (nwell.1,
+KLayout and Magic decks). The band is now drawn 0.84 um high.
+
+**Finger too far from its well tap.** With the only well tap along the top
+edge, the lower end of the 16 um finger lay more than 15 um from it (LU.3,
+Magic deck). A second well tap now runs down the left side of M9.
+
+**Settling on the extracted layout.** The bias_settle bench gives 25.8 ns at
+every corner on the extracted block, against 21.8 ns on the schematic at tt.
+Most of the difference comes from 1.1 fF between the VBN_M drain strip and the
+VBP gate, which kicks the reference's high-impedance VBP line as VBN_M rises.
+With that capacitance raised to 11.5 fF in a copy of the extracted netlist the
+figure read 42.6 ns, and with 50 fF more from VBN_M to VSSA it read 39.1 ns, at
+tt. With the gate of XMP3 labelled BIAS_EN in a copy of the layout, LVS failed
+and the bench stopped because the master never came up.
+
+With the extracted block in place of the schematic, ``signoff sim
+signoff/lumba.toml startup --corner tt`` gives a start-up of 0.166 us against
+0.165 us, and the wake at tt settles in 0.783 us either way (``signoff sim
+signoff/lumba.toml wake --corner tt``). The planted fault that narrows M9 to a
+quarter now narrows it in the layout too, because signoff/lumba.toml simulates
+the extracted block.
