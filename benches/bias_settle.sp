@@ -23,6 +23,10 @@ VMETER SRC8 0 0
 * (its extracted netlist), 1 fF of the open hold switch and 20 fF between the blocks
 CLINE VBN_M 0 30f
 
+* the trapezoidal rule rings point to point on the metered current, which carries the
+* gate's charging current, by about 0.4% at the band's edge, so gear integration is used
+.options method=gear
+
 .control
 set num_threads=1
 save v(bias_en) i(vmeter)

@@ -721,14 +721,24 @@ KLayout and Magic decks). The band is now drawn 0.84 um high.
 edge, the lower end of the 16 um finger lay more than 15 um from it (LU.3,
 Magic deck). A second well tap now runs down the left side of M9.
 
-**Settling on the extracted layout.** The bias_settle bench gives 25.8 ns at
-every corner on the extracted block, against 21.8 ns on the schematic at tt.
+**Settling on the extracted layout.** The bias_settle bench gives 24.8 ns at
+tt, 25.2 ns at ss_cold and 24.2 ns at ff_hot on the extracted block, against
+21.1 ns on the schematic at tt (``signoff run signoff/lumba_bias.toml`` and
+``signoff sim signoff/lumba_bias.toml bias_settle --corner tt --schematic``).
 Most of the difference comes from 1.1 fF between the VBN_M drain strip and the
 VBP gate, which kicks the reference's high-impedance VBP line as VBN_M rises.
-With that capacitance raised to 11.5 fF in a copy of the extracted netlist the
-figure read 42.6 ns, and with 50 fF more from VBN_M to VSSA it read 39.1 ns, at
+Without that capacitance a copy of the extracted netlist read 21.9 ns. With
+that capacitance raised to 11.5 fF in a copy of the extracted netlist the
+figure read 40.9 ns, and with 50 fF more from VBN_M to VSSA it read 39.1 ns, at
 tt. With the gate of XMP3 labelled BIAS_EN in a copy of the layout, LVS failed
 and the bench stopped because the master never came up.
+
+**Ringing in the settling bench.** The bench meters the master's current in its
+source, so the meter also carries the charging current of its gate. Under the
+trapezoidal rule that current rang from point to point by about 0.4% near the
+1% band, and the last exit from the band fell on the same time step at every
+corner (25.8 ns). The bench now uses gear integration, as the startup bench
+does.
 
 With the extracted block in place of the schematic, ``signoff sim
 signoff/lumba.toml startup --corner tt`` gives a start-up of 0.166 us against
