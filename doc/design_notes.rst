@@ -751,3 +751,48 @@ estimated load, and the worst of the 30 mismatch samples 0.187 us against
 0.190 us. The wake rows at tt move by less than 0.01 mV and 0.2 ns
 (``signoff sim signoff/lumba.toml startup`` and ``wake``, ``--corner tt``, with
 the OTA core extracted in both). The other corners were not run for this note.
+
+Bias slave layout
+-----------------
+
+The slave M9 is drawn as one finger of W = 16 um and L = 2 um, as XM3 is in
+the schematic, with no dummies. At L = 2 um the etch bias of an unshielded gate
+edge is a small fraction of the length, and M9 sits in another block than XM3,
+so its match is set by random mismatch and distance. The n-well edge is kept
+0.86 um from the finger on both sides to keep the well-proximity shift small.
+The pull-down XMP3 is placed beside M9, out of the well. The block is
+5.97 um by 18.28 um, 109.1 um2 (``signoff run signoff/lumba_bias.toml``).
+
+**N-well band too narrow.** The well tap along the top edge first had an
+n-well band of 0.77 um around it, under the 0.84 um minimum width (nwell.1,
+KLayout and Magic decks). The band is now drawn 0.84 um high.
+
+**Finger too far from its well tap.** With the only well tap along the top
+edge, the lower end of the 16 um finger lay more than 15 um from it (LU.3,
+Magic deck). A second well tap now runs down the left side of M9.
+
+**Settling on the extracted layout.** The bias_settle bench gives 24.8 ns at
+tt, 25.2 ns at ss_cold and 24.2 ns at ff_hot on the extracted block, against
+21.1 ns on the schematic at tt (``signoff run signoff/lumba_bias.toml`` and
+``signoff sim signoff/lumba_bias.toml bias_settle --corner tt --schematic``).
+Most of the difference comes from 1.1 fF between the VBN_M drain strip and the
+VBP gate, which kicks the reference's high-impedance VBP line as VBN_M rises.
+Without that capacitance a copy of the extracted netlist read 21.9 ns. With
+that capacitance raised to 11.5 fF in a copy of the extracted netlist the
+figure read 40.9 ns, and with 50 fF more from VBN_M to VSSA it read 39.1 ns, at
+tt. With the gate of XMP3 labelled BIAS_EN in a copy of the layout, LVS failed
+and the bench stopped because the master never came up.
+
+**Ringing in the settling bench.** The bench meters the master's current in its
+source, so the meter also carries the charging current of its gate. Under the
+trapezoidal rule that current rang from point to point by about 0.4% near the
+1% band, and the last exit from the band fell on the same time step at every
+corner (25.8 ns). The bench now uses gear integration, as the startup bench
+does.
+
+With the extracted block in place of the schematic, ``signoff sim
+signoff/lumba.toml startup --corner tt`` gives a start-up of 0.166 us against
+0.165 us, and the wake at tt settles in 0.783 us either way (``signoff sim
+signoff/lumba.toml wake --corner tt``). The planted fault that narrows M9 to a
+quarter now narrows it in the layout too, because signoff/lumba.toml simulates
+the extracted block.
