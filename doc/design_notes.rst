@@ -701,3 +701,34 @@ the wake to 0.75 V in ``signoff sim signoff/lumba.toml wake --corner tt``
 (lphold 1 and 0). The other corners were not run for this note. No row judges
 the overshoot, and the datasheet prints its worst figure at each speed from
 the signoff run.
+
+Hold network layout
+-------------------
+
+The hold block is drawn as one row, 74.9 um by 12.9 um (966 um\ :sup:`2`,
+``signoff run signoff/lumba_hold.toml``). The output switch sits at the left
+end beside the drivers of AMP_EN and AMP_EN_B, and the hold switch at the right
+end beside the gates that drive HOLD_ON, with VBN_M and VBN_S leaving on the
+right edge. The nets between gates rise on met2 to met3 tracks over the pfet
+row.
+
+**Junction areas of the schematic.** The NOR gates share the nfet drain strip
+between their two inputs, and the series pfets share the strip of their middle
+node, so the schematic's ad and as of a whole strip for every device read about
+twice the drawn junction on those nodes. The output switch's totals also
+differed from its drawn strips (OUT on the inner strips). The schematic now
+carries the areas and perimeters that ``signoff extract`` reports for the
+drawing.
+
+**Entry order on the extracted block.** With the wire-load estimates removed,
+the schematic reads the shorter entry step as 4.1 ns at tt, and the extracted
+block reads 6.6 ns (``signoff sim signoff/lumba_hold.toml hold_entry --corner
+tt``, with and without ``--schematic``), because the wiring on the long-channel
+stages lengthens the hold and bias delays more than it slows the amplifier's
+enables. The extracted figure is 5.6 ns at ff_hot and 8.4 ns at ss_cold
+(``signoff run``), against the row's 2 ns.
+
+**Planted output-switch fault.** The wake row's planted fault changed only the
+schematic's gate of XSOP. Once the drawn hold block was simulated, such a change
+would no longer match the layout, so the patch now moves the drawing's riser
+onto the AMP_EN track as well and the configuration rebuilds the layout for it.

@@ -1,6 +1,6 @@
 LAYOUT_DIR    := build/layout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BLOCKS        := lumba_ota
+BLOCKS        := lumba_ota lumba_hold
 BLOCK_GDS     := $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
 .PHONY: layout layout-png

@@ -24,28 +24,28 @@ XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.6 p
 
 .subckt lumba_hold_nor A B Y VDDA VSSA
 * long channel, leakage at ff_hot is a tenth of the minimum device's
-XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.061 as=0.12 pd=0.71 ps=1.42
 * long channel, leakage at ff_hot is a tenth of the minimum device's
-XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.061 as=0.12 pd=0.71 ps=1.42
 * series pair, four times the nfet width
-XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPA MID A VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.24 as=0.49 pd=1.97 ps=3.94
 * series pair, four times the nfet width
-XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPB Y B MID VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.49 as=0.24 pd=3.94 ps=1.97
 .ends lumba_hold_nor
 
 .subckt lumba_hold_nor3 A B C Y VDDA VSSA
 * long channel, leakage at ff_hot is a tenth of the minimum device's
-XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.061 as=0.12 pd=0.71 ps=1.42
 * long channel, leakage at ff_hot is a tenth of the minimum device's
-XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.061 as=0.061 pd=0.71 ps=0.71
 * long channel, leakage at ff_hot is a tenth of the minimum device's
-XNC Y C VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC Y C VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.061 pd=1.42 ps=0.71
 * series stack of three, six times the nfet width
-XPA MID1 A VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPA MID1 A VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.37 as=0.73 pd=2.81 ps=5.62
 * series stack of three, six times the nfet width
-XPB MID2 B MID1 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPB MID2 B MID1 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.37 as=0.37 pd=2.81 ps=2.81
 * series stack of three, six times the nfet width
-XPC Y C MID2 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPC Y C MID2 VDDA sky130_fd_pr__pfet_01v8 W=2.52 L=0.5 nf=1 ad=0.73 as=0.37 pd=5.62 ps=2.81
 .ends lumba_hold_nor3
 
 .subckt lumba_hold VDDA VSSA PD BIAS_EN_IN CONNECT_IN RELEASE_IN FULL_IN VBN_M VBN_S OUT VOUT BIAS_EN BIAS_EN_B AMP_EN AMP_EN_B AMP_EN_FULL
@@ -89,17 +89,8 @@ XSW VBN_M HOLD_ON VBN_S VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.2
 * Cuts the OTA from the pin in sleep, outside the loop, so that the ADC's reset
 * of VOUT cannot reach the floating output, Cc and the mirror.
 * switch, W/L 35 for about 6 kohm at mid-rail and ss_cold, 12 ns with the 2 pF load
-XSON OUT AMP_EN VOUT VSSA sky130_fd_pr__nfet_01v8_lvt W=17.5 L=0.5 nf=4 ad=2.5 as=3.2 pd=21 ps=27
+XSON OUT AMP_EN VOUT VSSA sky130_fd_pr__nfet_01v8_lvt W=17.5 L=0.5 nf=4 ad=2.54 as=3.81 pd=18.66 ps=27.99
 * switch, lvt for the upper half of the range, twice the nfet width
-XSOP OUT AMP_EN_B VOUT VDDA sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 nf=8 ad=5.1 as=5.8 pd=40 ps=46
-
-* wire load estimates
-CwHOLD HOLD_ON VSSA 5f
-CwAMP AMP_EN VSSA 10f
-CwAMPB AMP_EN_B VSSA 10f
-CwFULL AMP_EN_FULL VSSA 10f
-CwBIAS BIAS_EN VSSA 10f
-CwBIASB BIAS_EN_B VSSA 10f
-CwVOUT VOUT VSSA 20f
+XSOP OUT AMP_EN_B VOUT VDDA sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 nf=8 ad=5.08 as=6.34 pd=37.32 ps=46.65
 
 .ends lumba_hold
