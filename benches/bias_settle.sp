@@ -20,8 +20,8 @@ XMF8 VBN_M BIAS_EN DRAIN8 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0
 VMETER SRC8 0 0
 
 * the rest of the line in BIAS, with VBN_S cut off: about 9 fF of the OTA's own VBN_M wiring
-* (its extracted netlist), 1 fF of the open hold switch and 20 fF between the blocks
-CLINE VBN_M 0 30f
+* (its extracted netlist), 1 fF of the open hold switch and 37 fF between the blocks
+CLINE VBN_M 0 47f
 
 * the trapezoidal rule rings point to point on the metered current, which carries the
 * gate's charging current, by about 0.4% at the band's edge, so gear integration is used

@@ -827,3 +827,91 @@ enables. The extracted figure is 5.6 ns at ff_hot and 8.4 ns at ss_cold
 schematic's gate of XSOP. Once the drawn hold block was simulated, such a change
 would no longer match the layout, so the patch now moves the drawing's riser
 onto the AMP_EN track as well and the configuration rebuilds the layout for it.
+
+Macro floorplan
+---------------
+
+The wiring between the blocks is not drawn until the macro is assembled, so
+spice/lumba_amp.spice carries an estimate of each wire from the floorplan
+below, at 0.2 fF/um. That figure lies between the met2 and met3 capacitance of
+the flow's sky130hd RC table (0.136 and 0.215 fF/um) and covers the vias. Each
+block keeps its own wiring in its extracted netlist. The block sizes are those
+of ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - place (lower left, um)
+   * - lumba_ota
+     - 154.4 x 52.4
+     - 0, 0
+   * - lumba_hold
+     - 74.9 x 12.9
+     - 40, 58
+   * - lumba_iref
+     - 29.9 x 31.1
+     - 120, 58
+   * - lumba_bias
+     - 6.0 x 18.3
+     - 152, 58
+   * - lumba_seq (routed by the flow)
+     - 48.2 x 48.2
+     - beyond a VSSA ring, right of the analog blocks
+
+The OTA lies along the bottom with its inputs on the analog edge. The hold row
+sits over the OTA's second stage, so that OUT runs about 25 um from the
+OTA's output to the left end of the hold row, where the output switch is, and
+VOUT about 45 um from there to the analog edge. The reference and the bias
+slave sit side by side over the right end of the OTA, with VBP a few um long.
+The longest wires are the enables of the tail and sink switches, which run from
+the top of the hold row down to the switch end of the OTA's tail row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - route
+     - length (um)
+     - load (fF)
+   * - VBP
+     - reference to bias slave
+     - 5
+     - 2
+   * - VBN_M
+     - bias slave to M8 in the middle of the tail row, and to the hold switch
+     - 185
+     - 37
+   * - VBN_S
+     - hold switch to the tail row's bias bar
+     - 70
+     - 14
+   * - AMP_EN, AMP_EN_FULL
+     - hold row to the drain switches at the end of the tail row
+     - 160
+     - 32 each
+   * - AMP_EN_B
+     - hold row to the header gates at the top left of the OTA
+     - 85
+     - 17
+   * - BIAS_EN
+     - hold row to the reference, the bias slave and the M8 switch
+     - 210
+     - 42
+   * - BIAS_EN_B
+     - hold row to the reference and the bias slave
+     - 100
+     - 20
+   * - OUT
+     - OTA output to the output switch
+     - 25
+     - 5
+   * - VOUT
+     - output switch to the analog edge
+     - 45
+     - 9
+
+The bias_settle bench of signoff/lumba_bias.toml loads VBN_M with the same
+37 fF, with 9 fF of the OTA's own VBN_M wiring and 1 fF of the open hold
+switch, 47 fF in all.
