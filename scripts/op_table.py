@@ -30,7 +30,7 @@ CURRENT_FLOOR = 1e-12
 
 IC_COMMENT = re.compile(rf"^\*\s*ic\s+({NUMBER})\s*(?:,|$)", re.IGNORECASE)
 SWITCH_COMMENT = re.compile(r"^\*\s*switch\s*(?:,|$)", re.IGNORECASE)
-DUMMY_COMMENT = re.compile(r"^\*\s*dummy\b", re.IGNORECASE)
+DUMMY_COMMENT = re.compile(r"^\*\s*dumm(?:y|ies)\b", re.IGNORECASE)
 
 
 @dataclass

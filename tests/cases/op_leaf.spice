@@ -16,6 +16,8 @@ XM2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 
 * dummy, end of the pair
 XMD TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=2
+* dummies, off, beside the pair
+XMD2 OUT VSS OUT VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=2
 
 * switch, footer
 XMF TAIL EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
