@@ -25,13 +25,17 @@ SETTLE_VIEW_MV = 5
 
 # where each bench's figure comes from, in signoff run
 SOURCES = {
-    "startup": "schematic (reference and bias)",
-    "ota_core": "extracted core",
     "model": "model against the whole circuit",
     "logic": "RTL and model (Icarus)",
     "flow": "routed netlist (OpenROAD)",
 }
-WHOLE_CIRCUIT = "whole circuit, extracted core"
+WHOLE_CIRCUIT = "whole circuit"
+# what a bench of signoff/lumba.toml simulates, where it is less than the whole circuit
+SCOPES = {"startup": "reference, bias and OTA"}
+# the netlist column of a run's values.csv
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+# the drawn blocks, each with its own configuration and one row on it alone
+BLOCKS = ["lumba_iref", "lumba_bias", "lumba_hold", "lumba_ota"]
 
 # supply figures split between the pins, printed by the supply bench
 SPLIT = [
@@ -110,6 +114,39 @@ def read_values(path):
     if not values:
         raise DatasheetError(f"{path}: no values")
     return values
+
+
+def read_netlists(path):
+    """{row: set of netlists} from a run's spec/values.csv."""
+    netlists = {}
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not {"row", "netlist"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{path}: no row and netlist columns")
+            for record in reader:
+                netlists.setdefault(record["row"], set()).add(record["netlist"])
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error})") from None
+    return netlists
+
+
+def source_text(bench, names, netlists, scope):
+    """What a row's figures were simulated on: the bench's scope and the netlists of its run."""
+    if bench in SOURCES:
+        return SOURCES[bench]
+    scope = SCOPES.get(bench, scope)
+    if netlists is None:
+        return scope
+    kinds = set()
+    for name in names:
+        if name not in netlists:
+            raise DatasheetError(f"row {name} has no netlist in its run")
+        for netlist in netlists[name]:
+            if netlist not in NETLISTS:
+                raise DatasheetError(f"row {name} was simulated on an unknown netlist {netlist!r}")
+            kinds.add(NETLISTS[netlist])
+    return f"{scope}, {' and '.join(sorted(kinds))}"
 
 
 def corner_of(where):
@@ -319,7 +356,7 @@ def value_cells(row, entries):
     return [limit_text(row), number(least), typical_text(typical), number(greatest)]
 
 
-def table_lines(rows, values, split, core_rows=(), core_values=None, split_lp=None, overshoots=None):
+def table_lines(rows, values, split, blocks=(), split_lp=None, overshoots=None, netlists=None):
     """The characteristics table, full speed and low power side by side, as list-table lines."""
     header = ["parameter", "limit", "min", "typ", "max",
               "low-power limit", "low-power min", "low-power typ", "low-power max",
@@ -330,7 +367,7 @@ def table_lines(rows, values, split, core_rows=(), core_values=None, split_lp=No
         body.append([about] + value_cells(full, full_entries) + value_cells(low, low_entries)
                     + [unit, source, bench])
 
-    def add_lines(lines, value_table, whole):
+    def add_lines(lines, value_table, scope, netlist_table):
         for full, low in lines:
             shown = full or low
             bench = shown["figure"].split(".")[0]
@@ -350,7 +387,9 @@ def table_lines(rows, values, split, core_rows=(), core_values=None, split_lp=No
                     bench = f"{bench}, {low['figure'].split('.')[0]}"
             else:
                 about = shown.get("about", shown["name"]) + condition_text(shown, skip=("lp", "lphold"))
-            add(about, full, full_entries, low, low_entries, unit, SOURCES.get(bench, whole), bench)
+            names = [row["name"] for row in (full, low) if row is not None]
+            source = source_text(bench.split(",")[0], names, netlist_table, scope)
+            add(about, full, full_entries, low, low_entries, unit, source, bench)
             for parent, name, words in SPLIT:
                 if full is None or parent != full["name"]:
                     continue
@@ -363,7 +402,7 @@ def table_lines(rows, values, split, core_rows=(), core_values=None, split_lp=No
                     low_share = [(where, value, unit) for where, value in split_lp[name]]
                 body.append([words, "", *value_cells(full, share)[1:],
                              *(["", *value_cells(low, low_share)[1:]] if low else [DASH] * 4),
-                             unit, SOURCES.get(bench, whole), bench])
+                             unit, source, bench])
             if overshoots is not None and full is not None and full["name"] == "wake":
                 # the wake after power-up, printed and judged by no row
                 cells = []
@@ -371,17 +410,17 @@ def table_lines(rows, values, split, core_rows=(), core_values=None, split_lp=No
                     entries = [(where, value, "mV") for where, value in overshoots.get(speed, [])]
                     cells += ["printed", *value_cells(full, entries)[1:]] if entries else [DASH] * 4
                 body.append(["overshoot of VOUT in the wake after power-up reset"] + cells
-                            + ["mV", WHOLE_CIRCUIT, "wake"])
+                            + ["mV", source_text("wake", ["wake"], netlist_table, scope), "wake"])
 
     lines, _ = pair_rows(rows)
-    add_lines(lines, values, WHOLE_CIRCUIT)
-    if core_rows:
-        core_lines, _ = pair_rows(core_rows)
-        add_lines(core_lines, core_values, "extracted core alone")
+    add_lines(lines, values, WHOLE_CIRCUIT, netlists)
+    for name, block_rows, block_values, block_netlists in blocks:
+        block_lines, _ = pair_rows(block_rows)
+        add_lines(block_lines, block_values, f"{name} alone", block_netlists)
     return list_table(header, body)
 
 
-def change_lines(rows, values):
+def change_lines(rows, values, netlists=None):
     """The rows of a wake at the other speed than the one before the sleep, as list-table lines."""
     _, changes = pair_rows(rows)
     body = []
@@ -391,7 +430,7 @@ def change_lines(rows, values):
         bench = row["figure"].split(".")[0]
         about = row.get("about", row["name"]) + condition_text(row, skip=("lp", "lphold"))
         body.append([about, *value_cells(row, entries), row.get("unit", entries[0][2]),
-                     SOURCES.get(bench, WHOLE_CIRCUIT), bench])
+                     source_text(bench, [row["name"]], netlists, WHOLE_CIRCUIT), bench])
     if not body:
         return []
     return list_table(["parameter", "limit", "min", "typ", "max", "unit", "source", "bench"], body)
@@ -523,7 +562,7 @@ def worst_entry(row, entries):
     return worst([(where, value) for where, value, _ in entries])
 
 
-def results_lines(rows, values, whole=WHOLE_CIRCUIT, header=True):
+def results_lines(rows, values, scope=WHOLE_CIRCUIT, header=True, netlists=None):
     """The README's results table in Markdown: each row's worst figure at each speed, with its run."""
     lines = []
     if header:
@@ -544,7 +583,8 @@ def results_lines(rows, values, whole=WHOLE_CIRCUIT, header=True):
     for full, low in pairs + [(row, None) if speed_of(row)[0] == 0 else (None, row) for row in changes]:
         shown = full or low
         bench = shown["figure"].split(".")[0]
-        source = f"{SOURCES.get(bench, whole)}, {bench} bench"
+        names = [row["name"] for row in (full, low) if row is not None]
+        source = f"{source_text(bench, names, netlists, scope)}, {bench} bench"
         lines.append("| " + " | ".join([full["name"] if full else DASH, *cells(full, False)[:3],
                                          low["name"] if low else DASH, *cells(low, True), source]) + " |")
     return lines
@@ -568,8 +608,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from a signoff run.")
     parser.add_argument("--config", default="signoff/lumba.toml")
     parser.add_argument("--run", default="build/signoff/lumba", help="the run's folder")
-    parser.add_argument("--core-config", default="signoff/lumba_ota.toml")
-    parser.add_argument("--core-run", default="build/signoff/lumba_ota")
+    parser.add_argument("--blocks", default="build/signoff", help="folder of the block runs")
     parser.add_argument("--doc", default="doc", help="folder for the tables and the plots")
     parser.add_argument("--readme", default="README.md", help="file whose results section is rewritten")
     arguments = parser.parse_args()
@@ -577,17 +616,21 @@ def main():
     try:
         rows = read_rows(arguments.config)
         values = read_values(os.path.join(arguments.run, "spec", "values.csv"))
-        core_rows = read_rows(arguments.core_config)
-        core_values = read_values(os.path.join(arguments.core_run, "spec", "values.csv"))
+        netlists = read_netlists(os.path.join(arguments.run, "spec", "values.csv"))
+        blocks = []
+        for name in BLOCKS:
+            table = os.path.join(arguments.blocks, name, "spec", "values.csv")
+            blocks.append((name, read_rows(f"signoff/{name}.toml"), read_values(table), read_netlists(table)))
         split = split_figures(arguments.run)
         active_lp = twin_of(rows, "active_current")
         split_lp = split_figures(arguments.run, row=active_lp) if active_lp else None
         overshoots = cold_overshoots(arguments.run, rows)
-        lines = table_lines(rows, values, split, core_rows, core_values, split_lp, overshoots)
-        changes = change_lines(rows, values)
+        lines = table_lines(rows, values, split, blocks, split_lp, overshoots, netlists)
+        changes = change_lines(rows, values, netlists)
         overshoot = overshoot_text(overshoots, f"signoff run {arguments.config}")
-        results = (results_lines(rows, values)
-                   + results_lines(core_rows, core_values, "extracted core alone", header=False))
+        results = results_lines(rows, values, netlists=netlists)
+        for name, block_rows, block_values, block_netlists in blocks:
+            results += results_lines(block_rows, block_values, f"{name} alone", False, block_netlists)
         with open(arguments.readme) as stream:
             readme = replace_section(stream.read(), "\n".join(results) + "\n\n" + overshoot)
         wakes = wake_traces(arguments.run)
@@ -598,8 +641,8 @@ def main():
         sys.exit(f"datasheet: {error}")
 
     source = (f".. generated by scripts/datasheet.py from the spec/values.csv and records of "
-              f"signoff run {arguments.config} ({arguments.run}) and signoff run "
-              f"{arguments.core_config} ({arguments.core_run}); do not edit\n\n")
+              f"signoff run {arguments.config} ({arguments.run}) and of the runs of "
+              f"{', '.join(f'signoff/{name}.toml' for name in BLOCKS)} ({arguments.blocks}); do not edit\n\n")
     table = os.path.join(arguments.doc, "datasheet_table.rst")
     with open(table, "w") as stream:
         stream.write(source)

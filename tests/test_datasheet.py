@@ -108,6 +108,35 @@ class Values(unittest.TestCase):
         with self.assertRaisesRegex(DatasheetError, "columns"):
             datasheet.read_values(case("datasheet_columns.csv"))
 
+    def test_netlists(self):
+        netlists = datasheet.read_netlists(case("datasheet_values.csv"))
+        self.assertEqual(netlists["rising"], {"schematic"})
+        self.assertEqual(datasheet.source_text("wake", ["rising"], netlists, "whole circuit"),
+                         "whole circuit, schematic")
+        netlists["rising"] = {"layout"}
+        self.assertEqual(datasheet.source_text("loop", ["rising"], netlists, "lumba_ota alone"),
+                         "lumba_ota alone, extracted")
+        self.assertEqual(datasheet.source_text("startup", ["rising"], netlists, "whole circuit"),
+                         "reference, bias and OTA, extracted")
+        netlists["falling"] = {"schematic"}
+        self.assertEqual(datasheet.source_text("wake", ["rising", "falling"], netlists, "whole circuit"),
+                         "whole circuit, extracted and schematic")
+        self.assertEqual(datasheet.source_text("wake", ["falling", "rising"], netlists, "whole circuit"),
+                         "whole circuit, extracted and schematic")
+        self.assertEqual(datasheet.source_text("logic", ["nokit"], netlists, "whole circuit"),
+                         datasheet.SOURCES["logic"])
+
+    def test_netlists_missing_or_unknown_fail(self):
+        netlists = {"rising": {"nokit"}}
+        with self.assertRaisesRegex(DatasheetError, "unknown netlist"):
+            datasheet.source_text("wake", ["rising"], netlists, "whole circuit")
+        with self.assertRaisesRegex(DatasheetError, "no netlist"):
+            datasheet.source_text("wake", ["falling"], netlists, "whole circuit")
+        with self.assertRaisesRegex(DatasheetError, "columns"):
+            datasheet.read_netlists(case("datasheet_columns.csv"))
+        with self.assertRaises(DatasheetError):
+            datasheet.read_netlists(case("no_such_values.csv"))
+
     def test_missing_and_empty_files_fail(self):
         with self.assertRaises(DatasheetError):
             datasheet.read_values(case("no_such_values.csv"))
@@ -144,7 +173,7 @@ class Table(unittest.TestCase):
         self.assertEqual(by_name["sleep current from VDDD"][2:5], ["8.00", "", "8.00"])
         self.assertEqual(by_name["sleep current from VDDD"][5:10], [datasheet.DASH] * 4 + ["nA"])
         self.assertEqual(by_name["settling"][10], datasheet.WHOLE_CIRCUIT)
-        self.assertEqual(by_name["start-up"][10], datasheet.SOURCES["startup"])
+        self.assertEqual(by_name["start-up"][10], datasheet.SCOPES["startup"])
         names = [row[0] for row in rows]
         self.assertEqual(names.index("sleep current from VDDA"), names.index("sleep current (ff_hot only)") + 1)
 
