@@ -9,17 +9,24 @@ import matplotlib.image as image
 import matplotlib.pyplot as plt
 
 GAP = 12.0
+CHARACTER_UM = 1.2    # width of one label character at the plot's scale
+
+
+def label(block):
+    width, height = block["width_um"], block["height_um"]
+    return f"{block['name']}\n{width:.1f} x {height:.1f} um, {width * height:.0f} um²"
 
 
 # the first block across the top, the others in a row under it, all at one scale
 def place(blocks):
-    first, rest = blocks[0], blocks[1:]
+    rest = blocks[1:]
     row_height = max((block["height_um"] for block in rest), default=0.0)
-    spots = [(0.0, row_height + GAP if rest else 0.0)]
+    spots = [(0.0, row_height + 2 * GAP if rest else 0.0)]
     x = 0.0
     for block in rest:
         spots.append((x, row_height - block["height_um"]))
-        x += block["width_um"] + GAP
+        text = max(len(line) for line in label(block).splitlines()) * CHARACTER_UM
+        x += max(block["width_um"], text) + GAP
     return spots
 
 
@@ -27,15 +34,14 @@ def plot(blocks, png, source):
     spots = place(blocks)
     right = max(x + block["width_um"] for (x, _), block in zip(spots, blocks))
     top = max(y + block["height_um"] for (_, y), block in zip(spots, blocks))
-    figure, axes = plt.subplots(figsize=(10, 10 * (top + GAP) / right + 0.4))
+    figure, axes = plt.subplots(figsize=(10, 10 * (top + GAP) / right + 0.6))
     for (x, y), block in zip(spots, blocks):
         width, height = block["width_um"], block["height_um"]
         axes.imshow(image.imread(block["png"]), extent=(x, x + width, y, y + height))
         axes.add_patch(plt.Rectangle((x, y), width, height, fill=False, linewidth=0.6, edgecolor="0.3"))
-        label = f"{block['name']}  {width:.1f} x {height:.1f} um, {width * height:.0f} um²"
-        axes.text(x, y + height + 1.0, label, fontsize=8, va="bottom")
+        axes.text(x, y + height + 1.0, label(block), fontsize=8, va="bottom")
     axes.set_xlim(-2.0, right + 2.0)
-    axes.set_ylim(-2.0, top + GAP * 0.7)
+    axes.set_ylim(-2.0, top + GAP)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_ylabel("um")
