@@ -915,3 +915,76 @@ the top of the hold row down to the switch end of the OTA's tail row.
 The bias_settle bench of signoff/lumba_bias.toml loads VBN_M with the same
 37 fF, with 9 fF of the OTA's own VBN_M wiring and 1 fF of the open hold
 switch, 47 fF in all.
+
+Blocks extracted
+----------------
+
+With the layout keys of all four blocks in signoff/lumba.toml, every row was
+met at every corner (``signoff run signoff/lumba.toml``, 57 of 57, faults 4
+of 4, 17 min 13 s on 8 cores). Against the last run with the OTA core alone
+extracted, the worst figures moved as below. The rest moved by less than 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - OTA core extracted
+     - all blocks extracted
+   * - unity_gain_bandwidth
+     - at least 10 MHz
+     - 13.21 MHz
+     - 13.10 MHz
+   * - unity_gain_bandwidth_lp
+     - at least 2.5 MHz
+     - 2.904 MHz
+     - 2.894 MHz
+   * - startup_time
+     - at most 1 us
+     - 0.200 us
+     - 0.207 us
+   * - cold_ready_after_settle
+     - at least 0 us
+     - 0.663 us
+     - 0.646 us
+   * - entry_hold_order
+     - at least 0 ns
+     - 5.63 ns
+     - 7.89 ns
+   * - entry_bias_order
+     - at least 0 ns
+     - 10.3 ns
+     - 13.3 ns
+   * - offset_sigma
+     - at most 3 mV
+     - 0.802 mV
+     - 1.406 mV
+   * - offset_sigma_lp
+     - at most 3 mV
+     - 0.879 mV
+     - 1.658 mV
+
+**Offset samples.** The mismatch draws follow the devices of the netlist, and
+the drawn reference and hold network add devices (the reference's dummies
+among them), so the 30 seeded samples are a new draw of the same
+distribution. The mean offset moved from -0.61 to -0.16 mV and the sigma from
+0.79 to 1.38 mV over the 60 samples of both speeds, against a standard error of
+about 13% for a sigma from 30 samples. The schematic run gives 1.21 mV
+(datasheet, Characteristics). No device of the offset path changed. The
+low-power figure of 1.66 mV is over the plan's budget of 1.5 mV and within the
+specification's 3 mV.
+
+**Supply rows.** The supply bench simulates the sequencer's routed netlist as
+the kit's hd cells, from the kit's SPICE, so signoff reports its four rows as
+met on the schematic although every analog block in it is extracted. A run with
+each of those 24 cells listed as a [[cell]] with ``parasitics = "c"`` (the
+kit's layout, extracted), made once by ``signoff sim`` on a copy of the
+configuration at tt, took 13 min in place of about 5 and read
+active_current_lp at 25.31 uA, over the 25 uA limit. VDDD rose from 0.48 to
+0.87 uA. The clock gate's NAND passes CLK to the stop latch and the NOR of the
+gated clock in READY, so their internal nodes switch at 32 MHz while the
+flops stand still, and the extracted cells add about 7 fF to them. The full-speed
+active current read 81.6 uA and the sleep current 5.08 nA at tt. This stands on
+signoff/pending (active_current_lp_extracted_cells). Two ways out are a clock
+gate that stops CLK at the NAND once READY is set, or one low-power sink unit
+fewer (1.3 uA, about 2.5 deg of the low-power phase margin).
