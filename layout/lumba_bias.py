@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import argparse
 
-from lumba_draw import BUS, TAP, Drawing, Island, hbus, snap, tap, via
+from lumba_draw import BUS, TAP, Drawing, Island, hbus, run, snap, tap, via
 
 # slave M9, one finger as drawn for the reference mirror XM3
 SLAVE_WIDTH = 16.0
@@ -89,12 +88,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args()
-    draw().write(args.gds)
-
-
 if __name__ == "__main__":
-    main()
+    run(draw)

@@ -1,3 +1,4 @@
+import argparse
 import math
 
 import klayout.db as db
@@ -297,3 +298,10 @@ def capacitor(d, x0, y0, width, height):
     d.box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
     d.cuts("via3", x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
     return (x0, y0, x1, y1)
+
+
+# the command line of every block script: the GDS to write
+def run(draw):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    draw().write(parser.parse_args().gds)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-import argparse
 
-from lumba_draw import HEAD, HEAD_GAP, HEAD_PITCH, STRIP, TAP, Drawing, Island, hbus, pad, snap, stack, tap, trunk, via
+from lumba_draw import (HEAD, HEAD_GAP, HEAD_PITCH, STRIP, TAP, Drawing, Island, hbus, pad, run, snap, stack,
+                        tap, trunk, via)
 
 # rows, from the ground rail up
 Y_RAIL = 0.2
@@ -272,12 +272,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args()
-    draw().write(args.gds)
-
-
 if __name__ == "__main__":
-    main()
+    run(draw)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import argparse
 
-from lumba_draw import TAP, Drawing, Island, capacitor, hbus, resistor, stack, tap, trunk, via
+from lumba_draw import TAP, Drawing, Island, capacitor, hbus, resistor, run, stack, tap, trunk, via
 
 WIDTH = 29.9
 RAIL = 0.13
@@ -213,12 +212,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args()
-    draw().write(args.gds)
-
-
 if __name__ == "__main__":
-    main()
+    run(draw)

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-import argparse
 import math
 
-from lumba_draw import (BUS, HEAD_GAP, HEAD_PITCH, STRIP, TAP, TRUNK, Drawing, Island, capacitor,
-                        gate_bar, gate_bar_level, hbus, resistor, snap, stack, tap, trunk, via)
+from lumba_draw import (BUS, HEAD_GAP, HEAD_PITCH, STRIP, TAP, TRUNK, Drawing, Island, capacitor, gate_bar,
+                        gate_bar_level, hbus, resistor, run, snap, stack, tap, trunk, via)
 
 # tail and sink row, in unit fingers of nfet_01v8_lvt
 MASTER_UNITS = 2
@@ -493,12 +492,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args()
-    draw().write(args.gds)
-
-
 if __name__ == "__main__":
-    main()
+    run(draw)
