@@ -237,7 +237,7 @@ two rows under each give the share of each pin. The offset rows are judged on
 the whole circuit with the extracted blocks. The specification asks for the
 offset from a schematic mismatch run, and
 ``signoff sim signoff/lumba.toml offset --corner tt --schematic`` gives a sigma
-of 1.21 mV at full speed and 1.37 mV at low power over the same 30 seeds. The
+of 1.47 mV at full speed and 1.70 mV at low power over the same 30 seeds. The
 flow's rows come from its own slow and fast corners, and the logic rows from
 Icarus, so neither has a corner of its own.
 

@@ -969,10 +969,12 @@ the drawn reference and hold network add devices (the reference's dummies
 among them), so the 30 seeded samples are a new draw of the same
 distribution. The mean offset moved from -0.61 to -0.16 mV and the sigma from
 0.79 to 1.38 mV over the 60 samples of both speeds, against a standard error of
-about 13% for a sigma from 30 samples. The schematic run gives 1.21 mV
-(datasheet, Characteristics). No device of the offset path changed. The
-low-power figure of 1.66 mV is over the plan's budget of 1.5 mV and within the
-specification's 3 mV.
+about 13% for a sigma from 30 samples. With the same netlists the schematic
+gives 1.47 mV at full speed and 1.70 mV at low power (``signoff sim
+signoff/lumba.toml offset --corner tt --schematic``, and with ``--at lp=1``),
+where the earlier draw gave 1.21 and 1.37 mV. No device of the offset path
+changed. The low-power figures are over the plan's budget of 1.5 mV and within
+the specification's 3 mV.
 
 **Supply rows.** The supply bench simulates the sequencer's routed netlist as
 the kit's hd cells, from the kit's SPICE, so signoff reports its four rows as
