@@ -826,7 +826,9 @@ enables. The extracted figure is 5.6 ns at ff_hot and 8.4 ns at ss_cold
 **Planted output-switch fault.** The wake row's planted fault changed only the
 schematic's gate of XSOP. Once the drawn hold block was simulated, such a change
 would no longer match the layout, so the patch now moves the drawing's riser
-onto the AMP_EN track as well and the configuration rebuilds the layout for it.
+onto the AMP_EN track as well and the configuration rebuilds the layout for it. The
+fault of the full-speed enable (full_enable_polarity.patch) likewise feeds
+FULL_IN to the NOR3 in the drawing and in the schematic alike.
 
 Macro floorplan
 ---------------
