@@ -31,7 +31,7 @@ SOURCES = {
 }
 WHOLE_CIRCUIT = "whole circuit"
 # what a bench of signoff/lumba.toml simulates, where it is less than the whole circuit
-SCOPES = {"startup": "reference, bias and OTA"}
+SCOPES = {"startup": "reference, bias and OTA", "supply": "whole circuit, sequencer as the kit's cell netlists"}
 # the netlist column of a run's values.csv
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 # the drawn blocks, each with its own configuration and one row on it alone
@@ -116,8 +116,24 @@ def read_values(path):
     return values
 
 
-def read_netlists(path):
-    """{row: set of netlists} from a run's spec/values.csv."""
+def all_drawn(config):
+    """True where every cell of a configuration's [library] has its layout key."""
+    try:
+        with open(config, "rb") as stream:
+            data = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {config} ({error})") from None
+    cells = data.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    return bool(cells) and set(cells) <= drawn
+
+
+def read_netlists(path, drawn=False):
+    """{row: set of netlists} from a run's spec/values.csv.
+
+    A run reports the netlists as configured where it simulates the cells from the configuration's own
+    keys; with every cell drawn, those are the extracted layouts.
+    """
     netlists = {}
     try:
         with open(path, newline="") as stream:
@@ -125,7 +141,8 @@ def read_netlists(path):
             if reader.fieldnames is None or not {"row", "netlist"} <= set(reader.fieldnames):
                 raise DatasheetError(f"{path}: no row and netlist columns")
             for record in reader:
-                netlists.setdefault(record["row"], set()).add(record["netlist"])
+                netlist = "layout" if drawn and record["netlist"] == "configured" else record["netlist"]
+                netlists.setdefault(record["row"], set()).add(netlist)
     except OSError as error:
         raise DatasheetError(f"cannot read {path} ({error})") from None
     return netlists
@@ -616,7 +633,7 @@ def main():
     try:
         rows = read_rows(arguments.config)
         values = read_values(os.path.join(arguments.run, "spec", "values.csv"))
-        netlists = read_netlists(os.path.join(arguments.run, "spec", "values.csv"))
+        netlists = read_netlists(os.path.join(arguments.run, "spec", "values.csv"), all_drawn(arguments.config))
         blocks = []
         for name in BLOCKS:
             table = os.path.join(arguments.blocks, name, "spec", "values.csv")

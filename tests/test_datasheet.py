@@ -126,6 +126,28 @@ class Values(unittest.TestCase):
         self.assertEqual(datasheet.source_text("logic", ["nokit"], netlists, "whole circuit"),
                          datasheet.SOURCES["logic"])
 
+    def test_configured_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = os.path.join(folder, "values.csv")
+            with open(values, "w") as stream:
+                stream.write("row,where,value,unit,netlist\ngain,tt,1.0,dB,configured\nsleep,tt,2.0,nA,schematic\n")
+            self.assertEqual(datasheet.read_netlists(values, drawn=True), {"gain": {"layout"}, "sleep": {"schematic"}})
+            refused = datasheet.read_netlists(values)
+            with self.assertRaisesRegex(DatasheetError, "unknown netlist 'configured'"):
+                datasheet.source_text("loop", ["gain"], refused, "whole circuit")
+
+    def test_all_drawn(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config = os.path.join(folder, "lumba.toml")
+            with open(config, "w") as stream:
+                stream.write('[library]\ncells = ["a", "b"]\n\n[[cell]]\nname = "a"\nlayout = "a.gds"\n')
+            self.assertFalse(datasheet.all_drawn(config))
+            with open(config, "a") as stream:
+                stream.write('\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
+            self.assertTrue(datasheet.all_drawn(config))
+        with self.assertRaises(DatasheetError):
+            datasheet.all_drawn(case("no_such_config.toml"))
+
     def test_netlists_missing_or_unknown_fail(self):
         netlists = {"rising": {"nokit"}}
         with self.assertRaisesRegex(DatasheetError, "unknown netlist"):
