@@ -4,8 +4,9 @@ Corner crossings
 The three corners of signoff/lumba.toml pair slow transistors with cold, low
 supply and high passives, and fast transistors with hot, high supply and low
 passives. The crossings below break those pairings. Each block's bench was run
-once at every crossing, outside CI, with the OTA as its extracted layout and the
-other blocks as schematics, by::
+once at every crossing, outside CI, with all four analog blocks as their
+extracted layouts and the wires between them as estimated from the macro's
+floorplan, by::
 
     make crossings
 
@@ -17,8 +18,10 @@ Each leaves its log in build/sweeps. The wakes that change speed and the supply
 at low power were not run at the crossings. A run at one speed also prints the
 rows of the other speed, with that speed's limits, and those lines are not
 read here. The record is of the design with the low-power segments (3 of 8
-tail units and 10 of 48 sink units) and M6 at W=108 L=1.2, and replaces one of
-the first release.
+tail units and 10 of 48 sink units) and M6 at W=108 L=1.2, with every block
+drawn, and replaces the record with the OTA core alone extracted. As there,
+the sequencer in the supply bench is the kit's hd cells from their SPICE
+netlists.
 
 Corners
 -------
@@ -128,184 +131,188 @@ entered at 0.75 V, and for the wake from a sleep entered at 1.2 V.
      - sleep (nA)
      - active (uA)
    * - ss_cold_rc_low
-     - 0.166
+     - 0.171
      - 71.5
-     - 17.53
-     - 75.5
+     - 17.49
+     - 75.8
      - 0.781
      - 0.770
-     - 0.811
-     - 0.779
-     - 5.17
-     - 80.8
+     - 0.804
+     - 0.780
+     - 5.21
+     - 80.4
    * - ff_hot_rc_high
-     - 0.180
+     - 0.177
      - 70.2
-     - 13.50
-     - 74.3
-     - 0.814
-     - 0.737
+     - 13.63
+     - 74.1
+     - 0.812
+     - 0.739
      - 0.706
-     - 0.821
-     - 15.55
-     - 78.0
+     - 0.820
+     - 15.60
+     - 78.3
    * - ff_hot_low
      - 0.166
      - 69.5
-     - 15.08
+     - 15.20
      - 70.4
-     - 0.791
-     - 0.760
-     - 0.783
+     - 0.790
+     - 0.761
+     - 0.782
      - 0.784
-     - 9.88
-     - 99.7
+     - 9.92
+     - 100.0
    * - ss_hot
-     - 0.204
+     - 0.206
      - 71.4
-     - 13.62
-     - 77.1
+     - 13.56
+     - 77.5
      - 0.867
      - 0.684
-     - 0.731
+     - 0.724
      - 0.867
      - 4.35
-     - 77.4
+     - 77.1
    * - ff_cold
-     - 0.137
+     - 0.138
      - 70.4
-     - 17.81
-     - 69.9
-     - 0.722
+     - 17.97
+     - 69.7
+     - 0.721
      - 0.830
-     - 0.782
+     - 0.769
      - 0.715
-     - 3.28
-     - 85.0
+     - 3.33
+     - 85.3
    * - sf_low_cold
-     - 0.183
-     - 67.7
-     - 14.50
-     - 82.4
-     - 0.778
-     - 0.773
-     - 0.762
-     - 0.783
-     - 5.53
-     - 66.2
+     - 0.187
+     - 67.6
+     - 14.75
+     - 82.2
+     - 0.777
+     - 0.774
+     - 0.752
+     - 0.782
+     - 5.57
+     - 66.6
    * - sf_low_hot
      - 0.185
      - 69.9
-     - 14.87
-     - 76.5
-     - 0.815
-     - 0.736
-     - 0.761
+     - 15.06
+     - 76.3
+     - 0.814
+     - 0.737
+     - 0.759
      - 0.810
-     - 5.66
-     - 86.4
+     - 5.69
+     - 86.8
    * - sf_high_cold
-     - 0.153
+     - 0.155
      - 70.1
-     - 18.47
-     - 74.5
-     - 0.736
-     - 0.815
-     - 0.726
-     - 0.750
-     - 4.18
-     - 73.7
+     - 18.79
+     - 73.9
+     - 0.734
+     - 0.817
+     - 0.714
+     - 0.749
+     - 4.23
+     - 74.1
    * - sf_high_hot
-     - 0.165
+     - 0.163
      - 71.3
-     - 17.35
-     - 71.6
+     - 17.58
+     - 71.3
+     - 0.780
+     - 0.771
      - 0.781
-     - 0.770
-     - 0.781
-     - 0.777
-     - 8.53
-     - 92.4
+     - 0.776
+     - 8.59
+     - 92.8
    * - fs_low_cold
-     - 0.180
+     - 0.185
      - 72.5
-     - 13.26
-     - 77.7
+     - 13.14
+     - 78.2
      - 0.821
      - 0.730
-     - 0.710
+     - 0.693
      - 0.820
-     - 3.74
-     - 66.3
+     - 3.77
+     - 65.9
    * - fs_low_hot
-     - 0.186
-     - 69.3
-     - 13.18
-     - 73.6
+     - 0.187
+     - 69.4
+     - 13.10
+     - 74.0
      - 0.847
-     - 0.704
-     - 0.752
+     - 0.705
+     - 0.749
      - 0.842
-     - 8.45
-     - 86.4
+     - 8.48
+     - 86.0
    * - fs_high_cold
-     - 0.152
+     - 0.154
      - 70.3
-     - 15.19
-     - 71.8
-     - 0.752
-     - 0.799
-     - 0.669
+     - 15.04
+     - 72.3
+     - 0.751
+     - 0.800
+     - 0.646
      - 0.755
-     - 6.07
-     - 74.1
+     - 6.12
+     - 73.7
    * - fs_high_hot
-     - 0.165
+     - 0.164
      - 69.6
-     - 14.56
-     - 69.1
+     - 14.48
+     - 69.5
      - 0.796
      - 0.755
-     - 0.762
-     - 0.788
-     - 5.64
-     - 92.8
+     - 0.753
+     - 0.787
+     - 5.68
+     - 92.4
    * - ss_cold_vddd_high
-     - 0.200
+     - 0.207
      - 71.7
-     - 13.21
-     - 84.2
-     - 0.832
+     - 13.10
+     - 84.7
+     - 0.833
      - 0.719
-     - 0.663
-     - 0.843
-     - 5.75
-     - 59.2
+     - 0.646
+     - 0.844
+     - 5.79
+     - 58.9
    * - ff_hot_vddd_low
-     - 0.148
+     - 0.147
      - 70.6
-     - 16.77
+     - 16.90
      - 67.8
-     - 0.758
-     - 0.793
+     - 0.757
+     - 0.794
      - 0.817
-     - 0.748
-     - 9.92
-     - 106.4
+     - 0.747
+     - 9.97
+     - 106.7
 
 
-The smallest margin is in the gain at high common mode. It falls to 67.7 dB at
+The smallest margin is in the gain at high common mode. It falls to 67.6 dB at
 sf_low_cold and vcm 1.2 V, where the larger VSG6 of the 60 uA second stage
 leaves the input pair a small VDS (design notes). The crossover is lowest at
-fs_low_hot (13.18 MHz at vcm 0.75 V) and the phase margin at ff_hot_vddd_low
-(67.8 deg at vcm 1.2 V), both inside the design margins of 11 MHz and 60 deg.
-The wake is slowest at ss_hot (0.867 us, and 0.867 us from 1.2 V), with READY
-0.684 us after it. The held errors stayed inside their rows' limits at every
-crossing (VBN_S -89 mV, mirror +575 mV, Cc -211 mV at worst), and the
-sleep-entry order was kept with at least 3.8 ns and 8.8 ns at ff_cold. The
-sleep current is highest at ff_hot_rc_high (15.6 nA) and the active current at
-ff_hot_vddd_low (106.4 uA). The wake after power-up reset overshoots by up to
-1.14 V at fs_high_cold (printed, not judged).
+ss_cold_vddd_high (13.10 MHz at vcm 0.75 V, the same as ss_cold) and the phase
+margin at ff_hot_vddd_low (67.8 deg at vcm 1.2 V), both inside the design
+margins of 11 MHz and 60 deg. The wake is slowest at ss_hot (0.867 us, and
+0.867 us from 1.2 V), with READY 0.684 us after it. The held errors stayed
+inside their rows' limits at every crossing (VBN_S -89 mV, mirror +575 mV, Cc
+-210 mV at worst), and the sleep-entry order was kept with at least 5.7 ns and
+11.3 ns at ff_cold. The sleep current is highest at ff_hot_rc_high (15.6 nA)
+and the active current at ff_hot_vddd_low (106.7 uA). The wake after power-up
+reset overshoots by up to 1.05 V at fs_high_hot (printed, not judged). At
+fs_high_cold, where the record with the OTA core alone extracted gave its
+largest overshoot (1.14 V), the drawn blocks leave 2 mV. That wake starts from
+the power-up state of Cc and the first stage, and the cause of the change was
+not traced.
 
 Low-power speed
 ~~~~~~~~~~~~~~~
@@ -328,129 +335,129 @@ after power-up reset at low power (printed, not judged).
      - cold overshoot (mV)
    * - ss_cold_rc_low
      - 71.2
-     - 4.66
-     - 62.2
-     - 0.896
-     - 1.155
-     - 0.893
-     - 783
-   * - ff_hot_rc_high
-     - 68.9
-     - 2.88
-     - 70.1
-     - 0.952
-     - 1.099
-     - 1.000
-     - 1168
-   * - ff_hot_low
-     - 69.6
-     - 4.32
-     - 58.7
-     - 0.873
-     - 1.178
-     - 0.921
-     - 758
-   * - ss_hot
-     - 71.2
-     - 2.92
-     - 70.6
-     - 0.948
-     - 1.103
-     - 1.002
-     - 671
-   * - ff_cold
-     - 70.7
-     - 4.77
-     - 62.2
-     - 0.841
-     - 1.210
-     - 0.875
-     - 1215
-   * - sf_low_cold
-     - 69.4
-     - 3.53
-     - 67.5
-     - 0.950
-     - 1.101
-     - 1.005
-     - 734
-   * - sf_low_hot
-     - 70.7
-     - 3.55
-     - 66.6
-     - 0.882
-     - 1.169
-     - 0.948
-     - 568
-   * - sf_high_cold
-     - 69.7
-     - 3.87
-     - 69.8
-     - 0.910
-     - 1.141
-     - 0.941
-     - 1154
-   * - sf_high_hot
-     - 71.1
-     - 3.78
-     - 67.9
-     - 0.861
-     - 1.190
-     - 0.906
-     - 1012
-   * - fs_low_cold
-     - 72.0
-     - 3.49
-     - 64.7
-     - 0.944
-     - 1.107
-     - 0.989
-     - 863
-   * - fs_low_hot
-     - 67.6
-     - 3.43
-     - 63.5
+     - 4.65
+     - 62.3
      - 0.898
      - 1.153
-     - 0.935
-     - 805
+     - 0.895
+     - 404
+   * - ff_hot_rc_high
+     - 68.9
+     - 2.90
+     - 70.3
+     - 0.950
+     - 1.101
+     - 0.997
+     - 1170
+   * - ff_hot_low
+     - 69.6
+     - 4.34
+     - 59.0
+     - 0.871
+     - 1.180
+     - 0.918
+     - 761
+   * - ss_hot
+     - 71.2
+     - 2.91
+     - 70.7
+     - 0.950
+     - 1.101
+     - 1.003
+     - 735
+   * - ff_cold
+     - 70.7
+     - 4.79
+     - 62.4
+     - 0.840
+     - 1.211
+     - 0.873
+     - 12
+   * - sf_low_cold
+     - 69.4
+     - 3.55
+     - 67.7
+     - 0.949
+     - 1.102
+     - 1.002
+     - 392
+   * - sf_low_hot
+     - 70.7
+     - 3.58
+     - 66.9
+     - 0.881
+     - 1.170
+     - 0.947
+     - 577
+   * - sf_high_cold
+     - 69.7
+     - 3.90
+     - 70.1
+     - 0.908
+     - 1.143
+     - 0.937
+     - 4
+   * - sf_high_hot
+     - 71.1
+     - 3.80
+     - 68.2
+     - 0.860
+     - 1.191
+     - 0.904
+     - 1022
+   * - fs_low_cold
+     - 72.0
+     - 3.48
+     - 64.7
+     - 0.947
+     - 1.104
+     - 0.992
+     - 420
+   * - fs_low_hot
+     - 67.6
+     - 3.42
+     - 63.6
+     - 0.899
+     - 1.151
+     - 0.937
+     - 826
    * - fs_high_cold
-     - 70.8
-     - 3.79
-     - 66.3
-     - 0.915
-     - 1.136
-     - 0.961
-     - 1223
+     - 70.7
+     - 3.77
+     - 66.4
+     - 0.917
+     - 1.134
+     - 0.963
+     - 6
    * - fs_high_hot
      - 66.8
-     - 3.62
-     - 64.6
-     - 0.877
-     - 1.174
-     - 0.926
-     - 1188
+     - 3.61
+     - 64.7
+     - 0.878
+     - 1.173
+     - 0.927
+     - 1200
    * - ss_cold_vddd_high
      - 70.6
-     - 2.90
-     - 71.3
-     - 1.033
-     - 1.018
-     - 1.064
-     - 824
+     - 2.89
+     - 71.4
+     - 1.036
+     - 1.015
+     - 1.065
+     - 417
    * - ff_hot_vddd_low
      - 69.7
-     - 4.57
-     - 59.7
-     - 0.857
-     - 1.194
-     - 0.890
-     - 1134
+     - 4.59
+     - 59.9
+     - 0.855
+     - 1.196
+     - 0.886
+     - 1138
 
 
-The crossover is lowest at ff_hot_rc_high (2.88 MHz at vcm 0.75 V), the
-crossing that the review of the first release named, and the phase margin at
-ff_hot_low (58.7 deg at vcm 1.2 V). The gain is lowest at fs_high_hot
-(66.8 dB at vcm 0.75 V). The slowest wake is at ss_cold_vddd_high (1.03 us),
-with READY 1.02 us after it, and the wake after power-up overshoots by up to
-1.22 V at fs_high_cold.
+The crossover is lowest at ss_cold_vddd_high (2.89 MHz at vcm 0.75 V, the same
+as ss_cold). At ff_hot_rc_high, the crossing that the review of the first
+release named, it is 2.90 MHz. The phase margin is lowest at ff_hot_low
+(59.0 deg at vcm 1.2 V) and the gain at fs_high_hot (66.8 dB at vcm 0.75 V).
+The slowest wake is at ss_cold_vddd_high (1.04 us), with READY 1.02 us after
+it, and the wake after power-up overshoots by up to 1.20 V at fs_high_hot.
