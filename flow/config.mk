@@ -35,3 +35,6 @@ export PRE_CTS_TCL = $(CONFIG_DIR)/skip_gate_nets.tcl
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
 
 export CORE_UTILIZATION = 30
+
+# pins on the edges that the macro wires to
+export IO_CONSTRAINTS = $(CONFIG_DIR)/io.tcl

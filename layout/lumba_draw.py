@@ -26,11 +26,13 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
 }
 
-PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-TEXTS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+TEXTS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut sizes and spacings (um)
 CUTS = {
@@ -39,6 +41,7 @@ CUTS = {
     "via1": (0.15, 0.17),
     "via2": (0.20, 0.20),
     "via3": (0.20, 0.20),
+    "via4": (0.80, 0.80),
 }
 
 STRIP = 0.29          # contacted diffusion between gates
@@ -119,11 +122,12 @@ STACK = [
     ("met1", "via1", "met2", 0.16, 0.185),
     ("met2", "via2", "met3", 0.185, 0.25),
     ("met3", "via3", "met4", 0.25, 0.25),
+    ("met4", "via4", "met5", 0.6, 0.8),
 ]
 
 
 def stack(d, x, y, low, high):
-    names = [step[0] for step in STACK] + ["met4"]
+    names = [step[0] for step in STACK] + [STACK[-1][2]]
     for lower, cut, upper, lower_half, upper_half in STACK[names.index(low):names.index(high)]:
         via(d, cut, x, y)
         pad(d, lower, x, y, lower_half)

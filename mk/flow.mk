@@ -11,3 +11,6 @@ $(FLOW_NETLIST): $(FLOW_SOURCES)
 
 # the supply bench simulates the routed cells
 $(SEQ_CELLS): $(FLOW_NETLIST)
+
+# the macro places the routed sequencer
+$(MACRO_GDS): $(FLOW_NETLIST)

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+import argparse
+import os
+
+import klayout.db as db
+
+from lumba_draw import Drawing, dbu, snap, stack, tap, via
+
+# placement, lower left of each block's own origin (um)
+PLACE = {
+    "lumba_ota": (0.0, 0.0),
+    "lumba_iref": (66.0, 8.0),
+    "lumba_bias": (104.0, 11.13),
+    "lumba_hold": (66.0, 41.0),
+    "lumba_seq": (158.0, 1.5),
+}
+
+# outline and supply straps
+LEFT, RIGHT, BOTTOM, TOP = -2.0, 209.0, -7.0, 69.0
+VSSA_STRAP = (BOTTOM, -4.5)
+VDDA_STRAP = (67.0, TOP)
+RING = (155.6, -4.3, 207.9, 51.6)
+RING_WIDTH = 0.6
+SPINE_X = 155.9
+
+WIRE = 0.3
+TRACK = 0.4
+
+# channel tracks over the hold block, on met3, one net each
+TRACKS = {
+    "AMP_EN_B": 56.0,
+    "AMP_EN": 57.0,
+    "AMP_EN_FULL": 58.0,
+    "BIAS_EN": 59.0,
+    "BIAS_EN_B": 60.0,
+    "PD": 61.0,
+    "RELEASE_IN": 62.0,
+    "FULL_IN": 63.0,
+    "BIAS_EN_IN": 64.0,
+    "CONNECT_IN": 65.0,
+}
+
+# sequencer pins and the hold block's inputs that they drive
+SEQUENCER_TOP = {"pd": "PD", "release_hold": "RELEASE_IN", "full": "FULL_IN", "bias_en": "BIAS_EN_IN",
+                 "connect": "CONNECT_IN"}
+SEQUENCER_RIGHT = {"clk": "CLK", "rst_n": "RST_N", "lp": "LP", "ready": "READY"}
+
+
+def wire(d, layer, points, width=WIRE):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"{layer} wire from {x1} {y1} to {x2} {y2} is not straight")
+        half = width / 2
+        d.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# the blocks' own labels are dropped, so that only the macro's pins name nets
+def place(d, path, name, origin):
+    d.layout.read(path)
+    cell = d.layout.cell(name)
+    if cell is None:
+        raise ValueError(f"{path} has no cell {name}")
+    d.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(dbu(origin[0]), dbu(origin[1])))))
+    return cell
+
+
+def strip_labels(d):
+    for cell in d.layout.each_cell():
+        if cell.cell_index() == d.cell.cell_index():
+            continue
+        for layer in d.layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(layer).erase(shape)
+
+
+# sequencer pins from the routed GDS: the label's name, layer and the pin shape under it
+def sequencer_pins(d, cell, origin):
+    pins = {}
+    for metal, (number, _) in (("met2", (69, 16)), ("met3", (70, 16))):
+        label = d.layout.find_layer(number, 5)
+        shape = d.layout.find_layer(number, 16)
+        if label is None or shape is None:
+            continue
+        boxes = [item.bbox() for item in cell.shapes(shape).each() if not item.is_text()]
+        for text in cell.shapes(label).each():
+            if not text.is_text():
+                continue
+            inside = [box for box in boxes if box.contains(text.text_pos)]
+            if len(inside) != 1:
+                raise ValueError(f"sequencer pin {text.text_string} has {len(inside)} shapes")
+            box = inside[0]
+            pins[text.text_string] = (metal, box.left / 1000 + origin[0], box.bottom / 1000 + origin[1],
+                                      box.right / 1000 + origin[0], box.top / 1000 + origin[1])
+    return pins
+
+
+# met5 straps of the sequencer's grid, VDD where its label lies
+def sequencer_straps(d, cell, origin):
+    metal = d.layout.find_layer(72, 20)
+    label = d.layout.find_layer(72, 5)
+    names = {text.text_string: text.text_pos for text in cell.shapes(label).each() if text.is_text()}
+    straps = {"VDD": [], "VSS": []}
+    for shape in cell.shapes(metal).each():
+        box = shape.bbox()
+        net = "VDD" if box.contains(names["VDD"]) else "VSS"
+        straps[net].append((box.left / 1000 + origin[0], box.bottom / 1000 + origin[1],
+                            box.right / 1000 + origin[0], box.top / 1000 + origin[1]))
+    if len(straps["VDD"]) != 1 or not straps["VSS"]:
+        raise ValueError(f"sequencer straps not understood: {straps}")
+    return straps
+
+
+def supply_strap(d, x1, y1, x2, y2, step=10.0):
+    for layer in ("met1", "met2", "met3", "met4", "met5"):
+        d.box(layer, x1, y1, x2, y2)
+    x = x1 + 2.0
+    while x + 1.6 < x2:
+        for cut in ("via1", "via2", "via3", "via4"):
+            d.cuts(cut, x, y1 + 0.4, x + 1.6, y2 - 0.4)
+        x += step
+
+
+def draw(blocks, sequencer):
+    d = Drawing("lumba_macro")
+    for name in ("lumba_ota", "lumba_iref", "lumba_bias", "lumba_hold"):
+        place(d, os.path.join(blocks, name + ".gds"), name, PLACE[name])
+    seq = place(d, sequencer, "lumba_seq", PLACE["lumba_seq"])
+    pins = sequencer_pins(d, seq, PLACE["lumba_seq"])
+    straps = sequencer_straps(d, seq, PLACE["lumba_seq"])
+    strip_labels(d)
+
+    # input
+    via(d, "via1", 5.35, 21.555)
+    d.box("met2", 5.165, 21.37, 5.535, 21.74)
+    wire(d, "met2", [(LEFT, 21.555), (5.35, 21.555)])
+    d.pin("met2", "VIN", LEFT, 21.405, LEFT + 0.8, 21.705)
+
+    # output: the OTA's second stage, INN and the hold block's OUT on one met4 path
+    stack(d, 7.6, 7.725, "met1", "met4")
+    stack(d, 34.335, 37.0, "met3", "met4")
+    stack(d, 65.5, 45.285, "met2", "met4")
+    wire(d, "met4", [(7.6, 7.725), (7.6, 37.0), (65.5, 37.0), (65.5, 45.285)], width=0.6)
+    wire(d, "met2", [(65.5, 45.285), (66.3, 45.285)])
+
+    # VOUT from the output switch, over the OTA to the analog edge
+    wire(d, "met2", [(66.3, 44.085), (64.8, 44.085), (64.8, 50.5), (LEFT, 50.5)])
+    d.pin("met2", "VOUT", LEFT, 50.35, LEFT + 0.8, 50.65)
+
+    # bias chain
+    wire(d, "met2", [(95.7, 12.13), (104.3, 12.13)], width=0.32)
+
+    # VBN_M: the bias slave, the OTA's master bus (met3) and the hold switch
+    wire(d, "met2", [(109.8, 12.845), (112.5, 12.845)], width=0.32)
+    stack(d, 112.5, 12.845, "met2", "met4")
+    via(d, "via3", 112.5, 4.0)
+    d.box("met4", 112.25, 3.75, 112.75, 4.25)
+    stack(d, 112.5, 45.535, "met3", "met4")
+    wire(d, "met4", [(112.5, 4.0), (112.5, 45.535)], width=0.5)
+    wire(d, "met3", [(112.5, 45.535), (141.6, 45.535)])
+    stack(d, 141.6, 45.535, "met2", "met3")
+    wire(d, "met2", [(140.8, 45.535), (141.6, 45.535)], width=0.32)
+
+    # VBN_S: the hold switch to the OTA's tail and sink gates
+    stack(d, 138.84, 2.905, "met1", "met4")
+    wire(d, "met4", [(138.84, 2.905), (138.84, 46.035), (143.2, 46.035)], width=0.5)
+    stack(d, 143.2, 46.035, "met2", "met4")
+    wire(d, "met2", [(140.8, 46.035), (143.2, 46.035)], width=0.32)
+
+    # hold block outputs down the right side to the OTA's switch gates
+    for net, x, y in (("BIAS_EN", 145.515, 2.615), ("AMP_EN_FULL", 150.0, 2.615), ("AMP_EN", 153.215, 2.905)):
+        via(d, "via1", x, y)
+        d.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        wire(d, "met2", [(x, y), (x, TRACKS[net])])
+    wire(d, "met2", [(147.5, 14.03), (147.5, TRACKS["BIAS_EN_B"])])
+
+    # enables to the reference (met3 pins) and the bias slave (met2 pins)
+    for net, x, y_reference, y_bias, x_bias in (("BIAS_EN", 145.515, 28.0, 14.83, 110.5),
+                                                ("BIAS_EN_B", 147.5, 22.935, 14.03, 111.3)):
+        stack(d, x, y_reference, "met2", "met3")
+        wire(d, "met3", [(95.7, y_reference), (x, y_reference)])
+        stack(d, x, y_bias, "met2", "met3")
+        wire(d, "met3", [(x_bias, y_bias), (x, y_bias)])
+        stack(d, x_bias, y_bias, "met2", "met3")
+        wire(d, "met2", [(109.8, y_bias), (x_bias, y_bias)], width=0.32)
+
+    # AMP_EN_B to the load mirror's header gates, met3 all the way
+    stack(d, 14.9, 41.665, "met1", "met3")
+    wire(d, "met3", [(14.9, 41.665), (14.9, TRACKS["AMP_EN_B"])])
+
+    # channel: risers from the hold block's top edge, one met3 track each
+    hold_x, hold_y = PLACE["lumba_hold"]
+    hold_top = hold_y + 12.97
+    risers = {"AMP_EN": 9.21, "AMP_EN_B": 9.81, "PD": 16.80, "RELEASE_IN": 18.77, "AMP_EN_FULL": 20.835,
+              "FULL_IN": 29.05, "BIAS_EN_IN": 62.36, "BIAS_EN_B": 63.585, "BIAS_EN": 64.575, "CONNECT_IN": 66.71}
+    ends = {"AMP_EN_B": [14.9], "AMP_EN": [153.215], "AMP_EN_FULL": [150.0], "BIAS_EN": [145.515],
+            "BIAS_EN_B": [147.5], "PD": [RIGHT]}
+    sequencer_top = PLACE["lumba_seq"][1] + 48.165
+    for pin, net in SEQUENCER_TOP.items():
+        metal, x1, y1, x2, y2 = pins[pin]
+        x = (x1 + x2) / 2
+        d.box("met2", x1, y1, x2, y2 + 0.2)
+        wire(d, "met2", [(x, sequencer_top + 0.15), (x, TRACKS[net])])
+        stack(d, x, TRACKS[net], "met2", "met3")
+        ends.setdefault(net, []).append(x)
+    for net, offset in risers.items():
+        x = hold_x + offset
+        y = TRACKS[net]
+        wire(d, "met2", [(x, hold_top - 0.2), (x, y)])
+        stack(d, x, y, "met2", "met3")
+        span = [x] + ends[net]
+        wire(d, "met3", [(min(span), y), (max(span), y)], width=TRACK)
+    for net in ("AMP_EN", "AMP_EN_FULL", "BIAS_EN", "BIAS_EN_B"):
+        stack(d, ends[net][0], TRACKS[net], "met2", "met3")
+    d.pin("met3", "PD", RIGHT - 0.8, TRACKS["PD"] - 0.15, RIGHT, TRACKS["PD"] + 0.15)
+
+    # digital edge
+    for pin, net in SEQUENCER_RIGHT.items():
+        metal, x1, y1, x2, y2 = pins[pin]
+        d.box("met3", x1, y1, RIGHT, y2)
+        d.pin("met3", net, RIGHT - 0.8, y1, RIGHT, y2)
+
+    # ground: strap under the OTA, the OTA's own rail on it, substrate ring round the sequencer
+    supply_strap(d, LEFT, VSSA_STRAP[0], RIGHT, VSSA_STRAP[1])
+    # fingers rather than one bar, so that the rail does not become wide metal
+    for x in range(1, 154, 4):
+        d.box("met1", x, VSSA_STRAP[1] - 0.1, x + 1.0, -3.4)
+    d.pin("met5", "VSSA", LEFT, VSSA_STRAP[0], LEFT + 1.6, VSSA_STRAP[1])
+    left, bottom, right, top = RING
+    tap(d, left, bottom, left + RING_WIDTH, top, "p")
+    tap(d, right - RING_WIDTH, bottom, right, top, "p")
+    tap(d, left + RING_WIDTH, bottom, right - RING_WIDTH, bottom + RING_WIDTH, "p")
+    tap(d, left + RING_WIDTH, top - RING_WIDTH, right - RING_WIDTH, top, "p")
+    d.box("met1", left, VSSA_STRAP[1] - 0.1, right, bottom + 0.1)
+    wire(d, "met4", [(SPINE_X, VSSA_STRAP[1] - 0.3), (SPINE_X, top)], width=1.2)
+    for y in (5.0, 15.0, 25.0, 35.0, 45.0):
+        stack(d, SPINE_X, y, "met1", "met4")
+    for x1, y1, x2, y2 in straps["VSS"]:
+        d.box("met5", SPINE_X - 0.8, y1, x1 + 0.1, y2)
+        stack(d, SPINE_X, (y1 + y2) / 2, "met4", "met5")
+
+    # ground: the reference, the bias slave and the hold block on a met4 spine to the strap
+    wire(d, "met1", [(95.5, 8.335), (100.0, 8.335)], width=0.41)
+    wire(d, "met1", [(100.0, 11.46), (104.3, 11.46)], width=0.41)
+    for y in (8.335, 11.46, 41.405):
+        stack(d, 100.0, y, "met1", "met4")
+    wire(d, "met4", [(100.0, VSSA_STRAP[1] - 0.3), (100.0, 41.405)], width=0.6)
+
+    # analog supply: strap along the top edge, a met4 drop to each block's rail
+    supply_strap(d, LEFT, VDDA_STRAP[0], 154.0, VDDA_STRAP[1])
+    d.pin("met5", "VDDA", LEFT, VDDA_STRAP[0], LEFT + 1.6, VDDA_STRAP[1])
+    for x, rails in ((8.0, [48.335]), (67.0, [38.655, 53.265]), (108.0, [29.02])):
+        for y in rails:
+            stack(d, x, y, "met1", "met4")
+        wire(d, "met4", [(x, min(rails)), (x, VDDA_STRAP[0] + 0.3)], width=0.6)
+
+    # digital supply: the sequencer's own strap out to the digital edge
+    x1, y1, x2, y2 = straps["VDD"][0]
+    d.box("met5", x2 - 0.1, y1, RIGHT, y2)
+    d.pin("met5", "VDDD", RIGHT - 1.6, y1, RIGHT, y2)
+    return d
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--blocks", default="build/layout")
+    parser.add_argument("--sequencer", required=True)
+    args = parser.parse_args()
+    macro = draw(args.blocks, args.sequencer)
+    macro.write(args.gds)
