@@ -29,7 +29,7 @@ wake: setup seq layout
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: setup unit seq-lint logic seq-smoke signoff datasheet
+test: setup unit seq-lint logic seq-smoke signoff macro-views datasheet
 
 signoff: seq seq-cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -38,7 +38,7 @@ signoff: seq seq-cells layout
 	done
 
 # the tables and plots of doc/datasheet.rst and the results of README.md, from the last signoff runs
-datasheet: layout-png
+datasheet: layout-png $(MACRO_LEF)
 	python3 scripts/datasheet.py
 
 clean:
