@@ -351,7 +351,27 @@ class Results(unittest.TestCase):
 
     def test_readme_has_its_markers(self):
         with open(os.path.join(ROOT, "README.md")) as stream:
-            datasheet.replace_section(stream.read(), "new")
+            text = datasheet.replace_section(stream.read(), "new")
+        datasheet.replace_section(text, "size", datasheet.SIZE_START, datasheet.SIZE_END)
+
+    def test_macro_size_and_pins(self):
+        macro = datasheet.read_lef(case("macro_known.lef"), "known")
+        self.assertEqual(datasheet.macro_size_text(macro),
+                         f"The macro measures 40.00 x 20.00 um, 800 um² (its LEF, {datasheet.MACRO_LEF}).")
+        lines = datasheet.macro_lines(macro, ["VSS", "A", "B"])
+        self.assertTrue(lines[0].startswith("The macro's outline is 40.00 x 20.00 um, 800 um²."))
+        self.assertEqual([row[0] for row in cells(lines)], ["Pin", "VSS", "A", "B"])
+        with self.assertRaises(datasheet.ViewError):
+            datasheet.macro_lines(macro, ["VSS", "A"])
+
+    def test_macro_rows_are_the_whole_macro(self):
+        rows = [{"name": "macro_wake", "figure": "macro_wake.settle_us", "max": 2, "unit": "us"}]
+        values = {"macro_wake": [("tt", 0.9, "us"), ("ss_cold", 1.1, "us"), ("ff_hot", 0.8, "us")]}
+        netlists = {"macro_wake": {"layout"}}
+        lines = datasheet.results_lines(rows, values, datasheet.MACRO_SCOPE, False, netlists)
+        self.assertEqual(lines, [f"| macro_wake | at most 2 us | 1.10 us | ss_cold | {datasheet.DASH} | "
+                                 f"{datasheet.DASH} | {datasheet.DASH} | {datasheet.DASH} | "
+                                 f"whole macro, extracted, macro_wake bench |"])
 
 
 class Overshoot(unittest.TestCase):
