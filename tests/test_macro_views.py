@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -250,6 +251,38 @@ class MacroViewsTest(unittest.TestCase):
         result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120)
         self.assertEqual(result.returncode, 0, result.stderr + result.stdout)
 
+    def test_symbol_netlists_in_order(self):
+        pins = macro_views.read_symbol_pins(SYMBOL)
+        places = {}
+        with open(SYMBOL) as stream:
+            for line in stream:
+                match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+                if match:
+                    x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+                    places[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+
+        # the symbol placed with a label of its own net on each pin
+        lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                 "C {lumba_macro.sym} 0 0 0 0 {name=x1}"]
+        for index, (name, _) in enumerate(pins):
+            x, y = places[name]
+            lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{index} lab=net_{name.lower()}}}")
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "xschemrc"), "w") as stream:
+                stream.write(f"set XSCHEM_LIBRARY_PATH {os.path.dirname(SYMBOL)}\n"
+                             "append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices\n")
+            with open(os.path.join(folder, "top.sch"), "w") as stream:
+                stream.write("\n".join(lines) + "\n")
+            result = subprocess.run(["xschem", "--rcfile", "xschemrc", "-n", "-s", "-q", "-x", "-o", folder, "top.sch"],
+                                    cwd=folder, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
+                                    env=dict(os.environ, HOME=folder))
+            # xschem 3.4.7 ends a batch netlist with status 10 once any symbol is placed, so the netlist is read
+            self.assertIn(result.returncode, (0, 10), result.stderr + result.stdout)
+            with open(os.path.join(folder, "top.spice")) as stream:
+                netlist = stream.read()
+        instances = [line.split() for line in netlist.splitlines() if line.lower().startswith("x1 ")]
+        self.assertEqual(instances, [["x1"] + [f"net_{name.lower()}" for name, _ in pins] + ["lumba_macro"]])
+        self.assertNotIn(".subckt lumba_macro", netlist.lower())
 
 if __name__ == "__main__":
     unittest.main()
