@@ -266,9 +266,9 @@ in volts.
      - real in
      - the level that the load holds while the output switch is open (0.0
        for an ADC that resets its sampling capacitor)
-   * - clk, rst_n, pd
+   * - clk, rst_n, pd, lp
      - logic in
-     - CLK, RST_N and PD
+     - CLK, RST_N, PD and LP
    * - vout
      - real out
      - VOUT
