@@ -17,7 +17,7 @@ include mk/flow.mk
 setup:
 	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy matplotlib
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
-	@for tool in ngspice verilator iverilog vvp yosys openroad magic netgen klayout patch signoff; do \
+	@for tool in ngspice verilator iverilog vvp yosys openroad magic netgen klayout xschem patch signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing the ORFS flow in FLOW_HOME"; exit 1; }
@@ -29,7 +29,7 @@ wake: setup seq layout
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: setup unit seq-lint logic seq-smoke signoff datasheet
+test: setup unit seq-lint logic seq-smoke signoff macro-views datasheet
 
 signoff: seq seq-cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -38,7 +38,7 @@ signoff: seq seq-cells layout
 	done
 
 # the tables and plots of doc/datasheet.rst and the results of README.md, from the last signoff runs
-datasheet: layout-png
+datasheet: layout-png $(MACRO_LEF)
 	python3 scripts/datasheet.py
 
 clean:

@@ -133,7 +133,7 @@ def draw(blocks, sequencer):
     # input
     via(d, "via1", 5.35, 21.555)
     d.box("met2", 5.165, 21.37, 5.535, 21.74)
-    wire(d, "met2", [(LEFT, 21.555), (5.35, 21.555)])
+    wire(d, "met2", [(LEFT + WIRE / 2, 21.555), (5.35, 21.555)])
     d.pin("met2", "VIN", LEFT, 21.405, LEFT + 0.8, 21.705)
 
     # output: the OTA's second stage, INN and the hold block's OUT on one met4 path
@@ -144,7 +144,7 @@ def draw(blocks, sequencer):
     wire(d, "met2", [(65.5, 45.285), (66.3, 45.285)])
 
     # VOUT from the output switch, over the OTA to the analog edge
-    wire(d, "met2", [(66.3, 44.085), (64.8, 44.085), (64.8, 50.5), (LEFT, 50.5)])
+    wire(d, "met2", [(66.3, 44.085), (64.8, 44.085), (64.8, 50.5), (LEFT + WIRE / 2, 50.5)])
     d.pin("met2", "VOUT", LEFT, 50.35, LEFT + 0.8, 50.65)
 
     # bias chain
@@ -194,7 +194,7 @@ def draw(blocks, sequencer):
     risers = {"AMP_EN": 9.21, "AMP_EN_B": 9.81, "PD": 16.80, "RELEASE_IN": 18.77, "AMP_EN_FULL": 20.835,
               "FULL_IN": 29.05, "BIAS_EN_IN": 62.36, "BIAS_EN_B": 63.585, "BIAS_EN": 64.575, "CONNECT_IN": 66.71}
     ends = {"AMP_EN_B": [14.9], "AMP_EN": [153.215], "AMP_EN_FULL": [150.0], "BIAS_EN": [145.515],
-            "BIAS_EN_B": [147.5], "PD": [RIGHT]}
+            "BIAS_EN_B": [147.5], "PD": [RIGHT - TRACK / 2]}
     sequencer_top = PLACE["lumba_seq"][1] + 48.165
     for pin, net in SEQUENCER_TOP.items():
         metal, x1, y1, x2, y2 = pins[pin]
@@ -253,6 +253,10 @@ def draw(blocks, sequencer):
         for y in rails:
             stack(d, x, y, "met1", "met4")
         wire(d, "met4", [(x, min(rails)), (x, VDDA_STRAP[0] + 0.3)], width=0.6)
+
+    # outline
+    d.layout.layer(235, 4)
+    d.cell.shapes(d.layout.find_layer(235, 4)).insert(db.Box(dbu(LEFT), dbu(BOTTOM), dbu(RIGHT), dbu(TOP)))
 
     # digital supply: the sequencer's own strap out to the digital edge
     x1, y1, x2, y2 = straps["VDD"][0]

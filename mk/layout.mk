@@ -3,11 +3,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BLOCKS        := lumba_ota lumba_iref lumba_bias lumba_hold
 BLOCK_GDS     := $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 MACRO_GDS     := $(LAYOUT_DIR)/lumba_macro.gds
+MACRO_LEF     := $(LAYOUT_DIR)/lumba_macro.lef
 SEQUENCER_GDS ?= build/flow/orfs/work/results/sky130hd/lumba_seq/base/6_final.gds
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png macro-views
 
-layout: $(BLOCK_GDS) $(MACRO_GDS)
+layout: $(BLOCK_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/lumba_draw.py
 	mkdir -p $(LAYOUT_DIR)
@@ -17,6 +19,15 @@ $(LAYOUT_DIR)/%.gds: layout/%.py layout/lumba_draw.py
 $(MACRO_GDS): layout/lumba_macro.py layout/lumba_draw.py $(BLOCK_GDS)
 	@test -f $(SEQUENCER_GDS) || { echo "no routed sequencer at $(SEQUENCER_GDS), run make flow"; exit 1; }
 	$(LAYOUT_PYTHON) $< $@ --blocks $(LAYOUT_DIR) --sequencer $(SEQUENCER_GDS)
+
+# the abstract that a chip's place and route reads: the pins on their metal, the rest as obstruction
+$(MACRO_LEF): $(MACRO_GDS) layout/lumba_macro_lef.tcl layout/lumba_macro.pins
+	LEF_GDS=$< LEF_CELL=lumba_macro LEF_PINS=layout/lumba_macro.pins LEF_OUT=$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumba_macro_lef.tcl < /dev/null
+
+# the pins of every view of the macro against its pin table
+macro-views: $(MACRO_LEF)
+	python3 scripts/macro_views.py
 
 # the plot in the datasheet is drawn from the same GDS, and committed
 layout-png: $(BLOCK_GDS)
