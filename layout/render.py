@@ -19,8 +19,10 @@ PLOT = [
     ("met2", "#e08a20", 9),
     ("met3", "#20a8a8", 5),
     ("met4", "#b040b0", 7),
+    ("met5", "#909090", 2),
 ]
 PIXELS_PER_UM = 24
+MAX_PIXELS = 3000
 
 
 def render(gds, png):
@@ -39,10 +41,17 @@ def render(gds, png):
         entry.dither_pattern = pattern
         entry.transparent = False
         view.insert_layer(view.end_layers(), entry)
-    box = view.active_cellview().cell.dbbox()
+    cell = view.active_cellview().cell
+    box = cell.dbbox()
     view.zoom_box(box)
-    view.save_image(png, max(200, int(box.width() * PIXELS_PER_UM)), max(200, int(box.height() * PIXELS_PER_UM)))
-    return box
+    scale = min(PIXELS_PER_UM, MAX_PIXELS / box.width())
+    view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
+    instances = []
+    for instance in cell.each_inst():
+        place = instance.dbbox()
+        instances.append({"name": instance.cell.name, "box": [place.left - box.left, place.bottom - box.bottom,
+                                                              place.right - box.left, place.top - box.bottom]})
+    return box, instances
 
 
 # one image a block and its outline, for the plot of the datasheet
@@ -55,8 +64,9 @@ def main():
     for gds in args.gds:
         name = os.path.splitext(os.path.basename(gds))[0]
         png = os.path.join(args.out, name + ".png")
-        box = render(gds, png)
-        blocks.append({"name": name, "png": png, "width_um": box.width(), "height_um": box.height()})
+        box, instances = render(gds, png)
+        blocks.append({"name": name, "png": png, "width_um": box.width(), "height_um": box.height(),
+                       "instances": instances})
     with open(os.path.join(args.out, "blocks.json"), "w") as handle:
         json.dump(blocks, handle, indent=1)
 

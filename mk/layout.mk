@@ -30,7 +30,8 @@ macro-views: $(MACRO_LEF)
 	python3 scripts/macro_views.py
 
 # the plot in the datasheet is drawn from the same GDS, and committed
-layout-png: $(BLOCK_GDS)
+layout-png: $(BLOCK_GDS) $(MACRO_GDS)
 	mkdir -p $(LAYOUT_DIR)/png
-	$(LAYOUT_PYTHON) layout/render.py $(LAYOUT_DIR)/png $(BLOCK_GDS)
-	python3 scripts/layout_plot.py $(LAYOUT_DIR)/png/blocks.json doc/lumba_layout.png
+	$(LAYOUT_PYTHON) layout/render.py $(LAYOUT_DIR)/png $(BLOCK_GDS) $(MACRO_GDS)
+	python3 scripts/layout_plot.py $(LAYOUT_DIR)/png/blocks.json doc/lumba_layout.png \
+	  --macro lumba_macro --macro-png doc/lumba_macro_layout.png
