@@ -18,6 +18,7 @@ SHORTEST_WINDOW = 2 * HOLD
 COLUMNS = ["time", "v(vout)", "v(out)", "v(pd)", "v(rst_n)", "v(ready)", "v(xdut.vbn_s)",
            "v(xdut.xota.mir)", "v(xdut.xota.src3)", "v(xdut.xota.zc)", "v(xdut.amp_en)",
            "v(xdut.xhold.hold_on)", "v(xdut.bias_en)"]
+MAIN_COLUMNS = ["time", "v(vout)", "v(pd)", "v(ready)"]
 
 
 def first_after(times, moment, what):
@@ -185,15 +186,47 @@ def wake_figures(table, reset=False):
     return figures
 
 
+def main_wake_figures(table):
+    """Figures of the last wake alone, from a record of the output, PD and READY."""
+    missing = [name for name in MAIN_COLUMNS if name not in table]
+    if missing:
+        raise ValueError("the record lacks " + ", ".join(missing))
+    table = drop_repeated_times({name: table[name] for name in MAIN_COLUMNS})
+    t = table["time"]
+    pd = table["v(pd)"]
+    level = 0.5 * np.max(pd)
+    if not level > 0:
+        raise ValueError("PD is never high")
+
+    falls = crossing_times(t, pd, level, rising=False)
+    rises = crossing_times(t, pd, level, rising=True)
+    if len(falls) == 0:
+        raise ValueError("PD never falls")
+    start = falls[-1]
+    entry = last_before(rises, start, "sleep entry")
+    end = min([time for time in rises if time > start] + [t[-1]])
+
+    settle, ready_time, overshoot = wake(t, table["v(vout)"], table["v(ready)"], level, start, end, "wake")
+    return {"settle_us": settle * 1e6, "ready_us": ready_time * 1e6, "ready_margin_us": (ready_time - settle) * 1e6,
+            "overshoot_mv": overshoot * 1e3, "sleep_us": (start - entry) * 1e6}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print the wake bench's figures from its record.")
     parser.add_argument("record", nargs="?", default="wake.txt", help="wrdata file in $SIGNOFF_DIR")
-    parser.add_argument("--reset", action="store_true", help="also judge the wake from RST_N release")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--reset", action="store_true", help="also judge the wake from RST_N release")
+    choice.add_argument("--main-only", action="store_true",
+                        help="judge the last wake alone, from a record of v(vout), v(pd) and v(ready)")
     arguments = parser.parse_args()
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.record)
     try:
-        figures = wake_figures(read_table(path), reset=arguments.reset)
+        table = read_table(path)
+        if arguments.main_only:
+            figures = main_wake_figures(table)
+        else:
+            figures = wake_figures(table, reset=arguments.reset)
     except (OSError, ValueError) as error:
         sys.exit(f"{path}: {error}")
     for name, value in figures.items():

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "scripts", "wake_figures.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from wake_figures import COLUMNS, wake_figures  # noqa: E402
+from wake_figures import COLUMNS, MAIN_COLUMNS, main_wake_figures, wake_figures  # noqa: E402
 
 VDD = 1.8
 TAU = 100e-9
@@ -170,9 +170,16 @@ def record(reset=True, rst_release=0.2 * US, cold_start=0.5 * US, cold_entry=10.
     }
 
 
-def write(path, table):
-    np.savetxt(path, np.column_stack([table[name] for name in COLUMNS]), header=" ".join(COLUMNS),
+def write(path, table, columns=COLUMNS):
+    np.savetxt(path, np.column_stack([table[name] for name in columns]), header=" ".join(columns),
                comments="", fmt="%.11e")
+
+
+def main_record(**options):
+    """The synthetic record cut to the output, PD and READY, ending 3.5 us after the main wake starts."""
+    options = dict(dict(reset=False, end=114 * US), **options)
+    full = record(**options)
+    return {name: full[name] for name in MAIN_COLUMNS}
 
 
 class Settling(unittest.TestCase):
@@ -454,6 +461,80 @@ class Failures(unittest.TestCase):
             wake_figures(data, reset=True)
 
 
+class MainWakeOnly(unittest.TestCase):
+    def test_known_answer(self):
+        figures = main_wake_figures(main_record())
+        settle = Wake(0.0, 1.2, overshoot=25e-3).settle() / US
+        self.assertAlmostEqual(figures["settle_us"], settle, delta=0.002)
+        self.assertAlmostEqual(figures["ready_us"], 1.5, delta=0.002)
+        self.assertAlmostEqual(figures["ready_margin_us"], 1.5 - settle, delta=0.002)
+        self.assertAlmostEqual(figures["overshoot_mv"], 25.0, delta=0.01)
+        self.assertAlmostEqual(figures["sleep_us"], 100.0, delta=0.002)
+
+    def test_agrees_with_the_whole_record(self):
+        data = record(reset=False, end=113 * US)
+        whole = wake_figures(data)
+        alone = main_wake_figures({name: data[name] for name in MAIN_COLUMNS})
+        for name in ["settle_us", "ready_us", "ready_margin_us", "overshoot_mv"]:
+            with self.subTest(name=name):
+                self.assertAlmostEqual(alone[name], whole[name], delta=1e-9)
+
+    def test_slow_cold_and_fast_main_are_not_swapped(self):
+        for cold, main, settle in [(Wake(0.0, 0.75, delay=1.1 * US, ready=2.2 * US),
+                                    Wake(0.0, 1.2, delay=0.3 * US, ready=0.9 * US), 0.3 + 0.1 * math.log(1200)),
+                                   (Wake(0.0, 0.75, delay=0.3 * US, ready=0.9 * US),
+                                    Wake(0.0, 1.2, delay=1.1 * US, ready=2.2 * US), 1.1 + 0.1 * math.log(1200))]:
+            with self.subTest(settle=settle):
+                figures = main_wake_figures(main_record(cold=cold, main=main))
+                self.assertAlmostEqual(figures["settle_us"], settle, delta=0.002)
+                self.assertAlmostEqual(figures["ready_us"], main.ready / US, delta=0.002)
+
+    def test_early_ready_gives_negative_margin(self):
+        figures = main_wake_figures(main_record(main=Wake(0.0, 1.2, delay=1.2 * US, ready=1.3 * US)))
+        self.assertAlmostEqual(figures["ready_margin_us"], 1.3 - 1.2 - 0.1 * math.log(1200), delta=0.002)
+
+    def test_shorter_sleep(self):
+        figures = main_wake_figures(main_record(cold_entry=40.5 * US))
+        self.assertAlmostEqual(figures["sleep_us"], 70.0, delta=0.002)
+
+    def test_missing_columns(self):
+        for name in MAIN_COLUMNS:
+            data = main_record()
+            del data[name]
+            with self.subTest(name=name), self.assertRaisesRegex(ValueError, "lacks"):
+                main_wake_figures(data)
+
+    def test_pd_never_high(self):
+        data = main_record()
+        data["v(pd)"] = np.zeros_like(data["time"])
+        with self.assertRaisesRegex(ValueError, "PD is never high"):
+            main_wake_figures(data)
+
+    def test_pd_never_falls(self):
+        data = main_record()
+        data["v(pd)"] = np.full_like(data["time"], VDD)
+        with self.assertRaisesRegex(ValueError, "PD never falls"):
+            main_wake_figures(data)
+
+    def test_no_sleep_before_the_wake(self):
+        data = main_record()
+        data["v(pd)"] = np.where(data["time"] > 5 * US, 0.0, data["v(pd)"])
+        with self.assertRaisesRegex(ValueError, "no sleep entry"):
+            main_wake_figures(data)
+
+    def test_ready_never_rises(self):
+        data = main_record()
+        data["v(ready)"] = np.where(data["time"] > 110 * US, 0.0, data["v(ready)"])
+        with self.assertRaisesRegex(ValueError, "READY did not rise in the wake"):
+            main_wake_figures(data)
+
+    def test_ready_high_at_the_start_fails(self):
+        data = main_record()
+        data["v(ready)"] = np.where(data["time"] > 100 * US, VDD, data["v(ready)"])
+        with self.assertRaisesRegex(ValueError, "already high"):
+            main_wake_figures(data)
+
+
 class CommandLine(unittest.TestCase):
     def run_script(self, folder, *arguments):
         environment = dict(os.environ, SIGNOFF_DIR=folder)
@@ -477,6 +558,39 @@ class CommandLine(unittest.TestCase):
             self.assertEqual(run.returncode, 0, run.stderr)
             self.assertNotIn("reset_", run.stdout)
             self.assertIn("settle_us = ", run.stdout)
+
+    def test_main_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(os.path.join(folder, "macro_wake.txt"), main_record(), MAIN_COLUMNS)
+            run = self.run_script(folder, "macro_wake.txt", "--main-only")
+            self.assertEqual(run.returncode, 0, run.stderr)
+            figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+            self.assertEqual(sorted(figures), ["overshoot_mv", "ready_margin_us", "ready_us", "settle_us", "sleep_us"])
+            self.assertAlmostEqual(float(figures["ready_us"]), 1.5, delta=0.002)
+
+    def test_main_only_needs_its_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            data = main_record()
+            del data["v(ready)"]
+            write(os.path.join(folder, "macro_wake.txt"), data, ["time", "v(vout)", "v(pd)"])
+            run = self.run_script(folder, "macro_wake.txt", "--main-only")
+            self.assertNotEqual(run.returncode, 0)
+            self.assertIn("lacks v(ready)", run.stderr)
+            self.assertEqual(run.stdout, "")
+
+    def test_main_only_and_reset_refused_together(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(os.path.join(folder, "macro_wake.txt"), main_record(), MAIN_COLUMNS)
+            run = self.run_script(folder, "macro_wake.txt", "--main-only", "--reset")
+            self.assertNotEqual(run.returncode, 0)
+            self.assertEqual(run.stdout, "")
+
+    def test_bad_main_records_fail(self):
+        for path in [os.path.join(CASES, "macro_wake_garbled.txt"), os.path.join(CASES, "no_such_record.txt")]:
+            with self.subTest(path=path):
+                run = self.run_script(CASES, path, "--main-only")
+                self.assertNotEqual(run.returncode, 0)
+                self.assertEqual(run.stdout, "")
 
     def test_bad_records_fail(self):
         for path in [os.path.join(CASES, "wake_short_row.txt"), os.path.join(CASES, "no_such_record.txt")]:
