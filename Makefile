@@ -31,11 +31,23 @@ unit:
 
 test: setup unit seq-lint logic seq-smoke signoff macro-views datasheet
 
+# The macro's wake simulates about a thousand transistors on one thread for
+# about ten minutes a corner, so its run goes on beside the others.
+BESIDE := signoff/lumba_macro.toml
+
 signoff: seq seq-cells layout
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p build
+	@( signoff run $(BESIDE) > build/signoff_beside.log 2>&1; echo $$? > build/signoff_beside.status ) & \
+	status=0; \
+	for config in $(filter-out $(BESIDE),$(SIGNOFF_CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || { status=1; break; }; \
+	done; \
+	wait; \
+	echo "signoff run $(BESIDE)"; \
+	cat build/signoff_beside.log; \
+	test "$$(cat build/signoff_beside.status)" = 0 || status=1; \
+	exit $$status
 
 # the tables and plots of doc/datasheet.rst and the results of README.md, from the last signoff runs
 datasheet: layout-png $(MACRO_LEF)

@@ -833,12 +833,14 @@ FULL_IN to the NOR3 in the drawing and in the schematic alike.
 Macro floorplan
 ---------------
 
-The wiring between the blocks is not drawn until the macro is assembled, so
-spice/lumba_amp.spice carries an estimate of each wire from the floorplan
-below, at 0.2 fF/um. That figure lies between the met2 and met3 capacitance of
-the flow's sky130hd RC table (0.136 and 0.215 fF/um) and covers the vias. Each
-block keeps its own wiring in its extracted netlist. The block sizes are those
-of ``make layout``.
+The benches of signoff/lumba.toml simulate the four blocks apart, so
+spice/lumba_amp.spice carries an estimate of each wire between them, made from
+the early floorplan below at 0.2 fF/um. That figure lies between the met2 and
+met3 capacitance of the flow's sky130hd RC table (0.136 and 0.215 fF/um) and
+covers the vias. Each block keeps its own wiring in its extracted netlist. The
+block sizes are those of ``make layout``. The drawn macro places the blocks
+otherwise (Macro assembly), and its wires came out lighter than these
+estimates on every net but OUT, so the estimates stand.
 
 .. list-table::
    :header-rows: 1
@@ -876,43 +878,59 @@ the top of the hold row down to the switch end of the OTA's tail row.
    * - net
      - route
      - length (um)
-     - load (fF)
+     - estimate (fF)
+     - drawn (fF)
    * - VBP
      - reference to bias slave
      - 5
      - 2
+     - 1.4
    * - VBN_M
      - bias slave to M8 in the middle of the tail row, and to the hold switch
      - 185
      - 37
+     - 7.9
    * - VBN_S
      - hold switch to the tail row's bias bar
      - 70
      - 14
+     - 7.8
    * - AMP_EN, AMP_EN_FULL
      - hold row to the drain switches at the end of the tail row
      - 160
      - 32 each
+     - 15.0 and 14.0
    * - AMP_EN_B
      - hold row to the header gates at the top left of the OTA
      - 85
      - 17
+     - 7.4
    * - BIAS_EN
      - hold row to the reference, the bias slave and the M8 switch
      - 210
      - 42
+     - 17.8
    * - BIAS_EN_B
      - hold row to the reference and the bias slave
      - 100
      - 20
+     - 17.5
    * - OUT
      - OTA output to the output switch
      - 25
      - 5
+     - 10.2
    * - VOUT
      - output switch to the analog edge
      - 45
      - 9
+     - 6.6
+
+The drawn column is the net's capacitance in the extracted macro less that of
+the four blocks' own extractions (``signoff extract`` of signoff/lumba.toml and
+signoff/lumba_macro.toml). OUT runs on met4 from the second stage over the
+input pair to INN and up to the output switch, 96 um in all. Note that the
+sequencer's nets to the hold block also carry the sequencer's own routing.
 
 The bias_settle bench of signoff/lumba_bias.toml loads VBN_M with the same
 37 fF, with 9 fF of the OTA's own VBN_M wiring and 1 fF of the open hold
@@ -992,3 +1010,100 @@ active current read 81.6 uA and the sleep current 5.08 nA at tt. This stands on
 signoff/pending (active_current_lp_extracted_cells). Two ways out are a clock
 gate that stops CLK at the NAND once READY is set, or one low-power sink unit
 fewer (1.3 uA, about 2.5 deg of the low-power phase margin).
+
+Macro assembly
+--------------
+
+layout/lumba_macro.py places the four drawn blocks and the flow's routed
+sequencer in one cell, 211 x 76 um (16036 um\ :sup:`2`). The OTA lies along
+the bottom with its inputs at the left. Its second stage and Cc leave the
+right-hand 90 um of its outline empty above the tail row, so the reference,
+the bias slave and the hold row are placed there, the hold row reaching 5 um
+over the OTA's top edge. The sequencer sits at the right inside a p-tap ring
+tied to VSSA, with its outputs and PD on its top edge and CLK, RST_N, LP and
+READY on its right edge (flow/io.tcl). The analog pins (VIN, VOUT, VDDA, VSSA)
+are on the left edge and the digital pins on the right, so CLK is about 200 um
+from VIN.
+
+Every wire is listed by name in the script. Signals rise on met2 and run along
+met3, OUT, VBN_M and VBN_S drop on met4 over the tail row to the OTA's own bars
+and buses, and the hold block's controls use a channel of ten met3 tracks over
+the hold row. VSSA and VDDA are straps of met1 to met5 along the bottom and top
+edges, with met4 drops to each block's rails, and the sequencer's met5 VSS
+straps reach a met4 spine on the ring's left side. VDDD is the sequencer's own
+met5 strap carried out to the right edge. Magic writes the LEF from the GDS
+with only the labelled pin shapes as pins.
+
+``signoff run signoff/lumba_macro.toml`` passes KLayout's and Magic's DRC with
+no violation, matches 847 devices and 10 ports in LVS, passes the LEF check
+and meets the wake at every corner on the extracted macro, with the sequencer
+as its extracted cells on VDDD (7 min 11 s, the three corners side by side).
+The planted fault (macro_bias_gate_via.patch) starts the VBN_S stack at the
+OTA on met2, so the tail and sink gates float apart from the hold switch, and
+LVS fails on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling, macro (us)
+     - settling, lumba.toml (us)
+     - READY, macro (us)
+     - READY, lumba.toml (us)
+   * - tt
+     - 0.783
+     - 0.783
+     - 1.552
+     - 1.551
+   * - ss_cold
+     - 0.835
+     - 0.833
+     - 1.553
+     - 1.551
+   * - ff_hot
+     - 0.757
+     - 0.757
+     - 1.552
+     - 1.551
+
+The macro's figures are from the run above. Those of signoff/lumba.toml are
+its wake row (four extracted blocks, the estimated wires of
+spice/lumba_amp.spice and the sequencer in d_cosim), from ``signoff sim
+signoff/lumba.toml wake`` at each corner. No difference reaches 3 ns. On the
+schematics the macro settles 16 to 21 ns sooner than the extracted blocks
+(0.766, 0.812 and 0.741 us), which is the blocks' own wiring slowing the
+amplifier's part of the wake (0.213 us on the schematics against 0.227 us
+extracted at tt). The macro's drawn wires are lighter than the estimates, and
+the sequencer's extracted cells and real edges move READY by about 1 ns.
+
+**Wide metal at the OTA's rail.** The first assembly joined the OTA's VSSA
+rail to the bottom strap with one met1 bar. The merged metal was over 3 um
+wide, so the 0.28 um spacing of wide metal applied to the tail row's met1 just
+above the rail (KLayout m1.3ab and Magic met1.3b, seven places). The rail now
+meets the strap through 1 um fingers.
+
+**Labels inside the blocks.** The blocks' own pin labels and the sequencer's
+lower-case labels (bias_en, pd) would reach the flattened extraction and name
+nets beside the macro's pins, and bias_en and BIAS_EN are different nets. The
+script removes every label from the placed cells and labels only the macro's
+ten pins.
+
+**Sequencer pins.** Left to itself, the flow scattered the sequencer's pins over
+all four edges. A pin constraint puts the five that meet the hold block on the
+top edge and the four that meet the digital edge on the right edge. The
+rerouted sequencer has the same cells, 0 violations, 4.14 ns of setup slack
+and 0.13 ns of hold slack.
+
+**Pins of the LEF.** Magic's LEF first gave each pin every shape of its net, so
+VOUT's pin ran 66 um into the macro and VDDA's along the whole top edge.
+Written with ``-pinonly``, each pin is its labelled shape at the edge and the
+rest of the net is obstruction.
+
+**Run time.** The macro's wake simulates about a thousand transistors and their
+wiring on one thread. With the 2 ns step cap and the 10 us awake before the
+sleep of benches/wake.sp it took about 9 min a corner on the schematic. A 20 ns
+cap, which binds only in sleep because the clock's edges keep the step short
+while awake, and 3 us awake before the sleep gave the same figures to 0.1 ns
+at every corner in a quarter of the time points. The configuration still takes
+about 7 min, so CI runs it beside the other configurations (Makefile, target
+signoff).

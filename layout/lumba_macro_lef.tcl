@@ -77,10 +77,11 @@ proc write_lef {} {
         }
     }
 
-    # everything that is not a pin is written as obstruction
+    # only the labelled pin shapes are pins, so that a router meets each net at the edge;
+    # the rest of its metal is obstruction like everything else
     property LEFclass "BLOCK"
     file delete -force $out
-    lef write $out -hide
+    lef write $out -hide -pinonly
     if {![file exists $out]} {
         fail "magic wrote no $out"
     }

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from macro_views import CELL, ViewError, outline, pin_box, pin_edges, read_lef, read_pin_table  # noqa: E402
 
 LAYER_COLORS = {"met1": "C0", "met2": "C1", "met3": "C2", "met4": "C3", "met5": "C4"}
-LABEL_GAP = 2.0
+LABEL_GAP = 6.0
+LABEL_PITCH = 5.0
 
 
 def pin_rows(macro, order):
@@ -48,6 +49,19 @@ def table_lines(macro, order):
     return lines
 
 
+# label heights along one edge at least pitch apart, in the pins' order, each crowded
+# group centred on its pins
+def spread(pins, pitch):
+    groups = []
+    for y, name in sorted(pins):
+        groups.append([[(y, name)], y])
+        while len(groups) > 1 and groups[-2][1] + pitch * len(groups[-2][0]) > groups[-1][1]:
+            members = groups[-2][0] + groups[-1][0]
+            middle = sum(y for y, _ in members) / len(members)
+            groups[-2:] = [[members, middle - pitch * (len(members) - 1) / 2]]
+    return {name: start + k * pitch for members, start in groups for k, (_, name) in enumerate(members)}
+
+
 def plot(macro, order, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -61,16 +75,22 @@ def plot(macro, order, path):
     axes.text(width / 2, height / 2, f"{macro['name']}\n{size_text(macro)}", ha="center", va="center")
 
     # pins at their place, each named outside its edge
-    for name, _, _, edge, _, x, y in pin_rows(macro, order):
+    rows = pin_rows(macro, order)
+    label_y = {}
+    for side in ("left", "right"):
+        label_y.update(spread([(row[6], row[0]) for row in rows if row[3].split()[0] == side], LABEL_PITCH))
+    for name, _, _, edge, _, x, y in rows:
         for layer, x1, y1, x2, y2 in macro["pins"][name]["rects"]:
             axes.add_patch(plt.Rectangle((x1 - left, y1 - bottom), x2 - x1, y2 - y1,
                                          color=LAYER_COLORS.get(layer, "0.5")))
         axes.plot([x], [y], marker="o", markersize=3, color="black")
         first = edge.split()[0]
-        if first == "left":
-            axes.text(-LABEL_GAP, y, name, ha="right", va="center", fontsize=8)
-        elif first == "right":
-            axes.text(width + LABEL_GAP, y, name, ha="left", va="center", fontsize=8)
+        if first in ("left", "right"):
+            side = -1 if first == "left" else 1
+            edge_x = 0 if first == "left" else width
+            axes.plot([edge_x, edge_x + side * LABEL_GAP * 0.8], [y, label_y[name]], linewidth=0.5, color="0.4")
+            axes.text(edge_x + side * LABEL_GAP, label_y[name], name, ha="right" if side < 0 else "left",
+                      va="center", fontsize=8)
         elif first == "bottom":
             axes.text(x, -LABEL_GAP, name, ha="center", va="top", rotation=90, fontsize=8)
         elif first == "top":

@@ -81,12 +81,17 @@ def pd_falls(t, pd, rst_n, level):
     return [time for time in crossing_times(t, pd, level, rising=False) if value_at(t, rst_n, time) > level]
 
 
-def wake_figures(table, reset=False):
-    """Figures of the cold wake, the main wake and, with reset, the wake from RST_N release."""
-    missing = [name for name in COLUMNS if name not in table]
+def columns(table, names):
+    """The named columns of a record, each time kept once."""
+    missing = [name for name in names if name not in table]
     if missing:
         raise ValueError("the record lacks " + ", ".join(missing))
-    table = drop_repeated_times({name: table[name] for name in COLUMNS})
+    return drop_repeated_times({name: table[name] for name in names})
+
+
+def wake_figures(table, reset=False):
+    """Figures of the cold wake, the main wake and, with reset, the wake from RST_N release."""
+    table = columns(table, COLUMNS)
     t = table["time"]
     pd = table["v(pd)"]
     rst_n = table["v(rst_n)"]
@@ -188,10 +193,7 @@ def wake_figures(table, reset=False):
 
 def main_wake_figures(table):
     """Figures of the last wake alone, from a record of the output, PD and READY."""
-    missing = [name for name in MAIN_COLUMNS if name not in table]
-    if missing:
-        raise ValueError("the record lacks " + ", ".join(missing))
-    table = drop_repeated_times({name: table[name] for name in MAIN_COLUMNS})
+    table = columns(table, MAIN_COLUMNS)
     t = table["time"]
     pd = table["v(pd)"]
     level = 0.5 * np.max(pd)

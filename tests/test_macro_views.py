@@ -161,6 +161,13 @@ class LefTest(Folder, unittest.TestCase):
         self.assertEqual(lines[10:17], ["   * - A", "     - input", "     - signal", "     - left",
                                         "     - met2", "     - 0.50", "     - 2.80"])
 
+    def test_labels_spread_in_the_pins_order(self):
+        for pins in ([(10.0, "LP"), (11.0, "CLK")], [(11.0, "CLK"), (10.0, "LP")]):
+            heights = macro_outline.spread(pins, 4.0)
+            self.assertAlmostEqual(heights["LP"], 8.5)
+            self.assertAlmostEqual(heights["CLK"], 12.5)
+        self.assertEqual(macro_outline.spread([(0.0, "A"), (30.0, "B")], 4.0), {"A": 0.0, "B": 30.0})
+
     def test_garbled_fails(self):
         cases = [("RECT 37.000 10.000 39.000 11.000", "RECT 37.000 ten 39.000 11.000"),
                  ("RECT 37.000 10.000 39.000 11.000", "RECT 37.000 10.000 39.000"),
