@@ -1037,7 +1037,8 @@ with only the labelled pin shapes as pins.
 ``signoff run signoff/lumba_macro.toml`` passes KLayout's and Magic's DRC with
 no violation, matches 847 devices and 10 ports in LVS, passes the LEF check
 and meets the wake at every corner on the extracted macro, with the sequencer
-as its extracted cells on VDDD (7 min 11 s, the three corners side by side).
+as its extracted cells on VDDD (6 min 35 s alone, the three corners side by
+side).
 The planted fault (macro_bias_gate_via.patch) starts the VBN_S stack at the
 OTA on met2, so the tail and sink gates float apart from the hold switch, and
 LVS fails on it.
@@ -1066,10 +1067,11 @@ LVS fails on it.
      - 1.552
      - 1.551
 
-The macro's figures are from the run above. Those of signoff/lumba.toml are
-its wake row (four extracted blocks, the estimated wires of
-spice/lumba_amp.spice and the sequencer in d_cosim), from ``signoff sim
-signoff/lumba.toml wake`` at each corner. No difference reaches 3 ns. On the
+Both columns are from one run of .ci/run, the macro's from
+signoff/lumba_macro.toml and the others from the wake and ready_time rows of
+signoff/lumba.toml (four extracted blocks, the estimated wires of
+spice/lumba_amp.spice and the sequencer in d_cosim). No difference reaches
+3 ns. On the
 schematics the macro settles 16 to 21 ns sooner than the extracted blocks
 (0.766, 0.812 and 0.741 us), which is the blocks' own wiring slowing the
 amplifier's part of the wake (0.213 us on the schematics against 0.227 us
@@ -1104,6 +1106,8 @@ wiring on one thread. With the 2 ns step cap and the 10 us awake before the
 sleep of benches/wake.sp it took about 9 min a corner on the schematic. A 20 ns
 cap, which binds only in sleep because the clock's edges keep the step short
 while awake, and 3 us awake before the sleep gave the same figures to 0.1 ns
-at every corner in a quarter of the time points. The configuration still takes
-about 7 min, so CI runs it beside the other configurations (Makefile, target
-signoff).
+at every corner in a quarter of the time points. The configuration takes about
+7 min alone. CI starts it beside the other configurations (Makefile, target
+signoff), but they then share the machine's eight cores, so the rows of
+signoff/lumba.toml took 1226 s in place of about 810 s, and the whole of CI
+took 26 min, about what the runs one after the other would take.

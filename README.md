@@ -59,8 +59,8 @@ The table below is written by `make datasheet` from the last `signoff run` of si
 | logic_bench | at most 0 | 0 | tt | – | – | – | – | RTL and model (Icarus), logic bench |
 | logic_reset | at most 0 | 0 | tt | – | – | – | – | RTL and model (Icarus), logic bench |
 | flow_violations | at most 0 | 0 | tt | – | – | – | – | routed netlist (OpenROAD), flow bench |
-| flow_setup_slack | at least 0 ns | 4.15 ns | tt | – | – | – | – | routed netlist (OpenROAD), flow bench |
-| flow_hold_slack | at least 0 ns | 0.126 ns | tt | – | – | – | – | routed netlist (OpenROAD), flow bench |
+| flow_setup_slack | at least 0 ns | 4.14 ns | tt | – | – | – | – | routed netlist (OpenROAD), flow bench |
+| flow_hold_slack | at least 0 ns | 0.128 ns | tt | – | – | – | – | routed netlist (OpenROAD), flow bench |
 | unity_gain_bandwidth_mid | at least 10 MHz | 13.4 MHz | ss_cold vcm=0.9 | – | – | – | – | whole circuit, extracted, loop bench |
 | phase_margin_mid | at least 55 deg | 71.2 deg | ff_hot vcm=0.9 | – | – | – | – | whole circuit, extracted, loop bench |
 | cold_ready_after_settle | at least 0 us | 0.646 us | ss_cold | – | – | – | – | whole circuit, extracted, wake bench |
