@@ -1009,7 +1009,12 @@ flops stand still, and the extracted cells add about 7 fF to them. The full-spee
 active current read 81.6 uA and the sleep current 5.08 nA at tt. This stands on
 signoff/pending (active_current_lp_extracted_cells). Two ways out are a clock
 gate that stops CLK at the NAND once READY is set, or one low-power sink unit
-fewer (1.3 uA, about 2.5 deg of the low-power phase margin).
+fewer (1.3 uA, about 2.5 deg of the low-power phase margin). The same copy of
+the configuration read 25.31 uA again after the sequencer was rerouted with its
+pins on two edges (Macro assembly), in 17 min. The first way is not enough
+alone by estimate: the stop signal would have to be latched from CLK itself,
+and the clock pin's input buffer switches too, so less than the 0.31 uA needed
+would be saved. Neither has been tried.
 
 Macro assembly
 --------------
