@@ -585,17 +585,12 @@ class CommandLine(unittest.TestCase):
             self.assertNotEqual(run.returncode, 0)
             self.assertEqual(run.stdout, "")
 
-    def test_bad_main_records_fail(self):
-        for path in [os.path.join(CASES, "macro_wake_garbled.txt"), os.path.join(CASES, "no_such_record.txt")]:
-            with self.subTest(path=path):
-                run = self.run_script(CASES, path, "--main-only")
-                self.assertNotEqual(run.returncode, 0)
-                self.assertEqual(run.stdout, "")
-
     def test_bad_records_fail(self):
-        for path in [os.path.join(CASES, "wake_short_row.txt"), os.path.join(CASES, "no_such_record.txt")]:
-            with self.subTest(path=path):
-                run = self.run_script(CASES, path, "--reset")
+        cases = [("wake_short_row.txt", "--reset"), ("no_such_record.txt", "--reset"),
+                 ("macro_wake_garbled.txt", "--main-only"), ("no_such_record.txt", "--main-only")]
+        for name, option in cases:
+            with self.subTest(record=name, option=option):
+                run = self.run_script(CASES, os.path.join(CASES, name), option)
                 self.assertNotEqual(run.returncode, 0)
                 self.assertEqual(run.stdout, "")
 
