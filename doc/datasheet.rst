@@ -59,7 +59,10 @@ Pins
      - sequencer clock, 32 MHz; it may run or stop while PD is high
    * - RST_N
      - input
-     - reset, asserted low; asserted while awake it takes the macro to sleep
+     - reset, asserted low; asserted while awake it takes the macro to sleep.
+       RST_N must be low, or PD high, while VDDD comes up. A power-up with
+       neither fails, because READY can be high before VOUT settles, or over a
+       disabled amplifier, until PD next rises.
    * - READY
      - output
      - high once VOUT has settled; cleared at once by PD or RST_N
@@ -249,8 +252,10 @@ Real-number model
 
 model/lumba_amp_model.sv is a SystemVerilog model of the macro for the chip's
 top-level simulations. It contains the sequencer's RTL, so PD, RST_N, CLK and
-READY behave exactly as in the macro, and vin, vout and vload are real ports
-in volts.
+READY behave as in the macro once RST_N or PD has been asserted by an event at
+or after time zero. vin, vout and vload are real ports in volts. A reset held
+from time zero by a declaration initializer (``logic rst_n = 0;``) clears
+nothing, and READY stays unknown, with vout at 0 V, until PD next rises.
 
 .. list-table::
    :header-rows: 1

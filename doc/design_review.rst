@@ -475,3 +475,9 @@ macro in a small top level through the stock flow.
        runs moved.
      - DRC and LVS of ``signoff run signoff/lumba_macro.toml``, and the
        client bench.
+   * - D1
+     - The documents matched the model to the macro under a reset held from
+       time zero, and asked for no clear at power-up.
+     - minor
+     - The model section and the RST_N pin rows state both rules.
+     - none (documents only)

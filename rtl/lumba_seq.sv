@@ -30,8 +30,8 @@ module lumba_seq #(
   logic [CountWidth-1:0] count;
 
   // a pd rise or a reset needs no clock
-  // The flops clear on a rising edge of clear, not a falling edge of
-  // clear_n, so that a simulation starting in reset clears them at time zero.
+  // The flops clear on a rising edge of clear, so a reset asserted by an event
+  // at or after time zero clears them, and one held by an initializer does not.
   assign clear   = pd | ~rst_n;
   assign clear_n = ~clear;
 

@@ -31,7 +31,7 @@ The analog blocks are hand-written ngspice subcircuits on the SKY130 1.8 V devic
 | PD | input | power-down, high asleep |
 | LP | input | speed of the next wake, high for low power; on VDDD, steady from the PD fall until 100 ns after it |
 | CLK | input | 32 MHz; may run or stop from the PD rise to the PD fall |
-| RST_N | input | reset, low active; asserted while awake it takes the macro to sleep |
+| RST_N | input | reset, low active; asserted while awake it takes the macro to sleep. It must be low, or PD high, while VDDD comes up. A power-up with neither fails, because READY can be high before VOUT settles, or over a disabled amplifier, until PD next rises. |
 | READY | output | high once VOUT has settled, cleared by PD or RST_N |
 
 ## Results
