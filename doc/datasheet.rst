@@ -252,10 +252,12 @@ Real-number model
 
 model/lumba_amp_model.sv is a SystemVerilog model of the macro for the chip's
 top-level simulations. It contains the sequencer's RTL, so PD, RST_N, CLK and
-READY behave as in the macro once RST_N or PD has been asserted by an event at
-or after time zero. vin, vout and vload are real ports in volts. A reset held
-from time zero by a declaration initializer (``logic rst_n = 0;``) clears
-nothing, and READY stays unknown, with vout at 0 V, until PD next rises.
+READY behave as in the macro once the clear (PD high or RST_N low) has been
+raised by an event at or after time zero. vin, vout and vload are real ports in
+volts. Neither pin may take its asserted value from a declaration initializer
+(``logic pd = 1;`` or ``logic rst_n = 0;``). A clear held that way hides every
+later event of the other pin while it lasts, and READY stays unknown, with vout
+at 0 V, until the clear has fallen and PD next rises or RST_N next falls.
 
 .. list-table::
    :header-rows: 1

@@ -476,8 +476,9 @@ macro in a small top level through the stock flow.
      - DRC and LVS of ``signoff run signoff/lumba_macro.toml``, and the
        client bench.
    * - D1
-     - The documents matched the model to the macro under a reset held from
-       time zero, and asked for no clear at power-up.
+     - The documents matched the model to the macro under a clear held from
+       time zero, and asked for no power-up clear.
      - minor
-     - The model section and the RST_N pin rows state both rules.
+     - The model section states the clear-edge rule, the RST_N pin rows the
+       power-up rule.
      - none (documents only)

@@ -30,8 +30,8 @@ module lumba_seq #(
   logic [CountWidth-1:0] count;
 
   // a pd rise or a reset needs no clock
-  // The flops clear on a rising edge of clear, so a reset asserted by an event
-  // at or after time zero clears them, and one held by an initializer does not.
+  // The flops clear on a rising edge of clear. A pin held asserted from time
+  // zero by an initializer makes none, and hides the other pin's events.
   assign clear   = pd | ~rst_n;
   assign clear_n = ~clear;
 
